@@ -1,0 +1,57 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix taken. Figures name the bench and corner that gave them. All come from schematic simulation.
+
+## Amplifier
+
+**Wide single fingers gave a tenth of the current.** An sg13_lv device of W = 32 um drawn as one finger carried about a tenth of the current expected from its W/L. Fingers of 4 um or less behave as expected, so every amplifier device is split into fingers of at most 4 um.
+
+**The foot in triode removed the common-mode loop.** With a narrow NMOS in each inverter the foot was left 0.05 V of drain voltage and the CMFB loop gain was 0.29 at tt. The NMOS of each inverter was widened (a 3u/1u over 16u/1u self-cascode) so the foot keeps 0.17 V at tt, and the loop gain rose to 3.9.
+
+**A single NMOS cannot reach the gain target.** An NMOS alone gives an intrinsic gain of 30 to 50 at any length in this kit. Each inverter device is a self-cascode pair of L = 1 um, which raises the output resistance 5 to 10 times with 0.2 V or more across it. The amp bench reads a lowest gain of 123 over +-200 mV of swing at tt.
+
+**Headroom at ss_cold (open).** The two self-cascode inverter devices need about 0.93 V at 5 uA a half at ss_cold, which leaves 0.15 V for the head and foot at 1.08 V. The common-mode loop gain falls to 0.51 and has no unity crossing, so the amp bench prints no common-mode phase margin there. The design review's headroom case (DR3) assumed simple devices with lower thresholds than these models give. It is listed as pending.
+
+**Gain at ff_hot (open).** At the low output extreme the inverter NMOS drain sits 0.2 V below its gate, and its threshold at 85 C is only about 0.2 V, so it leaves saturation and the lowest gain over the swing is 27 (93 at mid-swing). A narrower NMOS raises it but puts the tails in triode at tt. The fix has to come from the output swing, vocm or the tail headroom, which also bears on the ss_cold case above. It is listed as pending.
+
+**Preset against the autozeroed inverters.** During the preset cycle the autozeroed inverters hold their trip point against the vocm divider, so the output common mode ends the preset at 0.535 V at tt instead of 0.54 V, and at 0.652 V at ff_hot against 0.594 V. The remaining error then decays by about a third a cycle through the refresh capacitors, which the wakeup bench measures.
+
+## Bias
+
+**Start-up from a supply ramp took 1.01 us at ss_cold.** During the ramp the start-up latch settled in its running state before the core had started, so the core had to leave its zero-current state on its own. The pull-up that charges the latch's second node was made weaker (0.15u/4u) and that node was given 2u/1u of gate capacitance, so the latch now waits for the core. The bias bench reads 0.33 us at ss_cold.
+
+**Power-down leakage of 45 nA at ff_hot.** Long NMOS devices in this kit leak about ten times more than short ones when off (5.6 nA against 0.5 nA at W = 0.3 um). The 2u/2u mirror branch was cut by a series switch, the start-up pull-up is disconnected in power-down, and every NMOS that is off in power-down has L = 0.13 um. The bias block then leaks 2.9 nA at ff_hot.
+
+**Unit devices widened the current spread.** Four 0.5 um unit devices in the beta multiplier spread the reference current over 0.68 to 1.5 uA across corners, against 0.80 to 1.33 uA for one 2 um device, so the single device was kept.
+
+**rppd substrate pin.** The kit's rppd symbol connects its body to sub! by default, which nothing drives. The body of every resistor is set to vss.
+
+## Comparator
+
+**The decision moved with the threshold.** The trip point moved by up to +55 mV at a threshold of -200 mV at ss_cold. The strobe's common-mode kickback became a differential error through the outer-plate switches, whose first size (0.5u/0.13u) was about 140 kOhm at 0.6 V at ss_cold and differed with the level passed. The switches were lengthened to L = 0.5 um (about 15 kOhm) and the latch tail weakened to 0.3u/1u. Neither change alone was enough. The trip point is now within 10 mV of each threshold at every corner run.
+
+## Drive
+
+**A delay line of 23 delay cells made the whole circuit too slow to simulate.** The first phase generator tapped one line of 23 sg13g2_dlygate4sd3_1 cells for the lag and dead time. Every clock edge then ran 46 transitions through the line, which set the timestep of the whole-circuit transient: 1.5 us of the Sobel bench took 135 s of CPU at tt, mostly in 6400 timepoints. The line also drew about 8 uA at 10 MHz and leaked 12 to 14 nA a cell at ff_hot. It was replaced by three taps, each an rppd resistor into a 50 fF cap_cmim followed by two inverters. The same 1.5 us then took 49 s. The taps measure 2.1, 4.7 and 2.0 ns at tt, 1.7, 3.9 and 1.6 ns at ff_hot, and 3.0, 6.2 and 2.8 ns at ss_cold in a chain run alone, and the chain draws 3.8 uA at tt.
+
+**Phase width below 45 ns at ss_cold.** Each phase is the half period less the lag and the dead time. A 2 ns lag and at least 3 ns of dead time at ff_hot leave about 41 ns at ss_cold, where the amplifier time constant is near 5.5 ns, so the transfer still settles over more than seven time constants.
+
+## Sequencer
+
+**Double clock edges through the bridge.** An adc_bridge with in_low below in_high passes x between them, and Icarus counts 0 to x to 1 as two rising edges. The bridge has one threshold at vdd / 2.
+
+**Outputs 2 ns late in d_cosim.** The bridge and d_cosim each add 1 ns by default. The bridge is set to 10 ps and d_cosim to 500 ps, close to the cell netlist at tt.
+
+**The clock gate was split by synthesis.** ABC turned the AND of the latch-and-AND clock gate into duplicated NAND gates. seq.sv instantiates sg13g2_dllrq_1 and sg13g2_and2_1 by name for synthesis.
+
+**Glitches at the end of a kernel.** The decoded az, clr, hold and valid could glitch when the run, done and count bits changed together, and an az glitch would erase the held result. These outputs are now flip-flops loaded with their next-cycle value, which uses exactly 16 flip-flops.
+
+**Clock current in power-down.** Clock pins toggling in power-down drew 0.54 uA at tt. The clock inside seq is held high while en is low, and seq then draws 0.026 uA at tt.
+
+**A start with bad weights restarted the wake-up count.** Found by the logic testbench and fixed in seq.sv.
+
+**Power-down leakage at ff_hot (open).** Measured per cell at ff_hot, a flip-flop leaks 21 nA and a plain gate 0.5 to 9 nA, about three times the design review's estimate. The weight checks alone take 91 of the 217 cells of seq. The powerdown bench gives the total at ff_hot; the sg13_hv header that the plan holds in reserve has not been added.
+
+## Kit
+
+**Junction areas.** The kit's sg13_lv_nmos and sg13_lv_pmos subcircuits compute as, ad, ps and pd from w and ng when as is left at zero (read in the model file, libs.tech/ngspice/models/sg13g2_moslv_mod.lib). The schematics therefore leave them at zero, and the simulated devices carry the kit's own junction estimate.
