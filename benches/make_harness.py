@@ -57,7 +57,7 @@ def harness():
         "",
         "* supply ramps up at power-on; the benches start with uic, because a failed operating",
         "* point of this many latches costs more time than the ramp",
-        "vdd vdd 0 pwl(0 0 20n {vdd})",
+        "vdd vdd 0 pwl(0 0 50n {vdd})",
         "vss vss 0 0",
         "vref vref_s 0 {vref_v}",
         "rref vref_s vref 100",
