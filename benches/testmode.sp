@@ -1,6 +1,7 @@
 Julvex test-mode bit with the output 50 mV on either side of three thresholds
 .include benches/harness.inc
 .include spice/seq_cosim.spice
+.include benches/decisions.inc
 
 * the fixed test weights give (7/9)(vtest - vref); vtest sets the output 50 mV off each threshold
 .param nk=6 test_0=1
@@ -15,38 +16,4 @@ Julvex test-mode bit with the output 50 mV on either side of three thresholds
 .param dv1_4={dv0_4} dv2_4={dv0_4} dv3_4={dv0_4} dv4_4={dv0_4} dv5_4={dv0_4} dv6_4={dv0_4} dv7_4={dv0_4} dv8_4={dv0_4}
 .param dv1_5={dv0_5} dv2_5={dv0_5} dv3_5={dv0_5} dv4_5={dv0_5} dv5_5={dv0_5} dv6_5={dv0_5} dv7_5={dv0_5} dv8_5={dv0_5}
 
-.control
-set num_threads=1
-save outp outn valid pass
-tran 5n $&tstop uic
-let ideal = vector(6)
-let ideal[0] = ideal0
-let ideal[1] = ideal1
-let ideal[2] = ideal2
-let ideal[3] = ideal3
-let ideal[4] = ideal4
-let ideal[5] = ideal5
-let threshold = vector(6)
-let threshold[0] = threshold0
-let threshold[1] = threshold1
-let threshold[2] = threshold2
-let threshold[3] = threshold3
-let threshold[4] = threshold4
-let threshold[5] = threshold5
-let wrong = 0
-let k = 0
-while k < kernels
-  let edge = k + 1
-  meas tran tvalid when v(valid)=0.5 rise=$&edge
-  let tsample = tvalid + 280n
-  meas tran bit find v(pass) at=$&tsample
-  let decided = bit > supply / 2
-  let expected = ideal[k] > threshold[k]
-  if decided ne expected
-    let wrong = wrong + 1
-  end
-  let k = k + 1
-end
-echo "errors = $&wrong"
-.endc
 .end

@@ -71,4 +71,4 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A 1.2 uA vocm divider (1 MOhm) has a 248 kOhm source resistance and charges the two Cout output plates (1.8 pF) with a 0.45 us time constant, so vocm needs 1.8 us to settle within 10 mV, and 2.1 us at ss_cold.
      - serious
      - A divider of about 6 uA, and vocm settling with its real load in the bias bench.
-     - bias row and its vocm settling figure, wakeup row
+     - vocm_settling row of the project's own configuration (vocm within 10 mV in 1 us with its 2 pF load), wakeup row

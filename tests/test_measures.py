@@ -78,3 +78,24 @@ def test_weight_bits_are_twos_complement(tmp_path):
     for n, weight in enumerate(weights):
         code = sum(int(levels[f"n{n}_{bit}"]) << bit for bit in range(3))
         assert code == weight % 8, weight
+
+
+def test_known_decisions():
+    figures, _ = ngspice("decisions_known.sp")
+    assert figures["pass_bit"] == [0, 1]
+    assert figures["errors"] == [0]
+
+
+def test_wrong_decisions_in_both_orders():
+    first, _ = ngspice("decisions_known.sp", {"bit0": 1, "bit1": 1})
+    second, _ = ngspice("decisions_known.sp", {"bit0": 0, "bit1": 0})
+    swapped, _ = ngspice("decisions_known.sp", {"bit0": 1, "bit1": 0})
+    assert first["errors"] == [1]
+    assert second["errors"] == [1]
+    assert swapped["errors"] == [2]
+
+
+def test_missing_valid_gives_no_count():
+    figures, log = ngspice("decisions_known.sp", {"rises": 1})
+    assert "errors" not in figures
+    assert "no pass bit measured for 1 of the kernels" in log
