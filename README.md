@@ -21,7 +21,29 @@ The core (amp, cmfb and array) is the unit to be drawn and extracted. The datash
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/julvex.toml`, run by .ci/run in a fresh clone of commit 20a277a with an empty HOME, and all are schematic simulations (no layout is drawn yet). Each is the worst value of its bench at that corner. Rows marked open stand in signoff/pending with their reason.
+
+| row | bench | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| Sobel error, 400 mV step edges | sobel | 40 mV | 10.3 mV | 8.7 mV | 13.0 mV | met |
+| error over a set of kernels | kernels | 40 mV | 27.2 mV | | | met |
+| error at plus and minus full scale | fullscale | 40 mV | 27.2 mV | 22.2 mV | 43.3 mV | open at ff_hot |
+| output offset, abs(mean) + 3 sigma, 30 samples | offset | 15 mV | 3.0 mV | | | met |
+| wake-up to the output common mode within 10 mV | wakeup | 2 us | 1.59 us | 1.18 us | 1.49 us | met |
+| power-down current | powerdown | 1 uA | | | 1.50 uA | open |
+| active current over a kernel | active | 60 uA | 29.4 uA | | | met |
+| wrong test-mode bits, 6 cases | testmode | 0 | no result (timestep too small at 12.9 us) | 0, read from the log | 0, read from the log | open |
+| lowest amplifier gain over +-200 mV | amp | 40 V/V | 123 | 197 | 27.4 | open at ff_hot |
+| differential phase margin | amp | 60 deg | 88.2 deg | 88.9 deg | 88.6 deg | met |
+| common-mode phase margin | amp | 45 deg | 107.6 deg | no crossing | 93.8 deg | open at ss_cold |
+| bias start-up | bias | 1 us | 0.33 us | 0.33 us | 0.32 us | met |
+| vocm settling with 2 pF (own row) | bias | 1 us | 0.40 us | 0.46 us | 0.33 us | met |
+| sequencer testbench mismatches | logic | 0 | 0 | | | met |
+| unknown outputs after reset | logic | 0 | 0 | | | met |
+| model against transistors | model | 8 mV | | | | open, no model yet |
+| routed seq, slack | flow | 0 | | | | open, no flow yet |
+
+The offset is 2.31 mV of mean with a sigma of 0.22 mV. The Sobel outputs at tt are +167.4 and -167.7 mV against +-177.8 mV, and the full-scale outputs at tt +372.8 and -373.4 mV against +-400 mV. In that run the testmode bench counted its bits with a comparison that was wrong (it gave 6 at ss_cold and ff_hot). The pass bits that it printed were read from both logs and are right in all six cases at each corner, and the count has since been replaced by a tested one, so the next run will give the count itself. The planted faults (a start-up device drawn onto vbn, a weight check against 10 instead of 9) both fail their rows.
 
 ## Use
 

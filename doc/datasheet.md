@@ -57,7 +57,24 @@ The sequencer has no room to store the weights, so it reads w0 to w8 and test fr
 
 ## Performance
 
-PERFORMANCE_TABLE
+Figures from one `signoff run signoff/julvex.toml` in a fresh clone of commit 20a277a (a CI run), on the schematic, with wire loads estimated. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+
+| parameter | condition | min | typ (tt) | max | limit |
+|---|---|---|---|---|---|
+| Sobel output error | 400 mV step edges of both signs, three corners | | 10.3 mV | 13.0 mV | 40 mV |
+| output error, kernel set | six kernels at tt | | 27.2 mV | | 40 mV |
+| output error at full scale | +-400 mV, three corners | | 27.2 mV | 43.3 mV | 40 mV |
+| output offset | nine equal inputs, Sobel weights, 30 mismatch samples at tt | | mean 2.31 mV, sigma 0.22 mV | | abs(mean) + 3 sigma 15 mV |
+| wake-up time | en to output common mode within 10 mV | 1.18 us | 1.59 us | 1.59 us | 2 us |
+| active current | mean over one kernel | | 29.4 uA | | 60 uA |
+| power-down current | ff_hot, clock running | | | 1.50 uA | 1 uA |
+| amplifier gain | lowest over +-200 mV of swing | 27.4 (ff_hot) | 123 | 197 (ss_cold) | 40 min |
+| differential phase margin | transfer configuration | 88.2 deg | 88.2 deg | 88.9 deg | 60 deg min |
+| common-mode phase margin | transfer configuration | no crossing (ss_cold) | 107.6 deg | | 45 deg min |
+| bias start-up | from en and from a supply ramp, to 5 % | | 0.33 us | 0.33 us | 1 us |
+| vocm settling | to 10 mV with 2 pF | | 0.40 us | 0.46 us | 1 us (own row) |
+
+The full-scale error at ff_hot, the amplifier gain at ff_hot, the common-mode margin at ss_cold and the power-down current miss their limits in this first cut and stand open. The test-mode row also stands open: its tt run stops on an ngspice timestep failure in its fifth kernel. The pass bits of the ss_cold and ff_hot runs are right in all six cases.
 
 ## Blocks
 

@@ -52,6 +52,14 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Power-down leakage at ff_hot (open).** Measured per cell at ff_hot, a flip-flop leaks 21 nA and a plain gate 0.5 to 9 nA, about three times the design review's estimate. The weight checks alone take 91 of the 217 cells of seq. The powerdown bench gives the total at ff_hot; the sg13_hv header that the plan holds in reserve has not been added.
 
+## Whole circuit
+
+**Simulation time.** A whole-circuit run costs about 60 to 85 s of CPU for each microsecond simulated at tt with reltol = 1e-3 (the Sobel bench of 7.3 us took 617 s, the power-down bench with seq as 217 kit cells 85 s for 2.5 us), against the plan's 90 s a run. The operating point of the many latches cost about 20 s and often failed, so the benches start with uic from a 50 ns supply ramp. The budget is not met and the CI time follows from it.
+
+**Timestep too small (open).** With Gear integration at reltol = 1e-3 the active bench stopped at 7 ns, on a 20 ns supply ramp, and the testmode bench at 12.9 us of its tt run, both with 'timestep too small' on a node driven from a bench source through a resistor. A 50 ns ramp cured the first. The trapezoidal method passed the ramp case that Gear failed reproducibly and ran about 30 % faster, but a whole run with it stopped the testmode run at ss_cold (4.67 us) and one of the 30 offset samples (4.12 us) instead, so Gear was kept. Tighter settings were not tried over a whole run, because reltol = 1e-4 about doubles the CPU time. The testmode row stays open at tt.
+
+**Gain error at full scale (open).** The fullscale bench reads +372.8 and -373.4 mV against +-400 mV at tt, a gain error near 7 %, while the amplifier's lowest gain there is 123. The finite-gain estimate with the Cc divider and the summing-node capacitance gives under 2 %, so a further cause has not been found yet. It leaves 27 mV of error at tt and 43 mV at ff_hot, where the gain is 27.
+
 ## Kit
 
 **Junction areas.** The kit's sg13_lv_nmos and sg13_lv_pmos subcircuits compute as, ad, ps and pd from w and ng when as is left at zero (read in the model file, libs.tech/ngspice/models/sg13g2_moslv_mod.lib). The schematics therefore leave them at zero, and the simulated devices carry the kit's own junction estimate.
