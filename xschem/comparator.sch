@@ -9,6 +9,7 @@ T {outer switches l=0.5u, 15 kohm at 0.6 V at ss_cold: with weak switches} 60 28
 T {the common-mode kickback turned into a threshold-dependent offset of up to 55 mV} 60 300 0 0 0.2 0.2 {}
 T {m13 0.3u/1u: slow tail edge keeps the common-mode kickback small} 1060 -440 0 0 0.2 0.2 {}
 T {m14, m15 pmos 2u/0.3u: latch-side common mode is 0.3 to 0.6 V} 1060 -420 0 0 0.2 0.2 {}
+T {c10 200 fF on vth: the 41 fF sampling capacitor would otherwise switch onto a pin of a few fF} 1900 180 0 0 0.2 0.2 {}
 T {o2 high sets pass (inp > inn); o1 high or clr clears it} 1900 -440 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
@@ -190,3 +191,6 @@ C {devices/lab_pin.sym} 2400 130 0 0 {name=l125 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2500 100 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 2500 70 0 0 {name=l126 lab=inn}
 C {devices/lab_pin.sym} 2500 130 0 0 {name=l127 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2600 100 0 0 {name=C10 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 70 0 0 {name=l128 lab=vth}
+C {devices/lab_pin.sym} 2600 130 0 0 {name=l129 lab=vss}
