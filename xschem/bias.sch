@@ -12,7 +12,7 @@ T {start-up latch: x high pulls vbp down through m10;} 680 -440 0 0 0.2 0.2 {}
 T {vbn rising flips it (x low, z high) and it then draws no current} 680 -420 0 0 0.2 0.2 {}
 T {m18: gate cap holds z low while vdd ramps, so the latch starts armed} 1060 140 0 0 0.2 0.2 {}
 T {m13 weak, m14 strong: m14 must win at every corner} 860 20 0 0 0.2 0.2 {}
-T {divider 9:11 of rppd, 200 kohm (6 uA), settles 2 pF in 0.5 us} 1460 -420 0 0 0.2 0.2 {}
+T {divider of two equal rppd halves, vocm = vdd/2, 200 kohm (6 uA), settles 2 pF in 0.5 us} 1460 -420 0 0 0.2 0.2 {}
 T {m19 l=0.5u: low leakage; r2 trimmed for its 2 kohm} 1460 -400 0 0 0.2 0.2 {}
 T {power-down nmos switches l=0.13u: long nmos leak more here} 60 200 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
@@ -119,10 +119,10 @@ C {devices/lab_pin.sym} 1520 -270 0 1 {name=l75 lab=dt}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l76 lab=enb}
 C {devices/lab_pin.sym} 1520 -330 0 1 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 1520 -300 0 1 {name=l78 lab=vdd}
-C {sg13g2_pr/rppd.sym} 1520 -180 0 0 {name=R2 w=0.5u l=210.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1520 -180 0 0 {name=R2 w=0.5u l=190.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1520 -210 0 0 {name=l79 lab=dt}
 C {devices/lab_pin.sym} 1520 -150 0 0 {name=l80 lab=vocm}
-C {sg13g2_pr/rppd.sym} 1520 -60 0 0 {name=R3 w=0.5u l=175u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1520 -60 0 0 {name=R3 w=0.5u l=194.45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1520 -90 0 0 {name=l81 lab=vocm}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l82 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -60 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
