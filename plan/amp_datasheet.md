@@ -83,3 +83,5 @@ Amp bench on the schematic, with the bias cell as reference, Cout behind the arr
 | ff_wcs | ff, 1.32 V, 85 C, wcs | 386 | -0.0030 | 86.5 | 90.8 | 126 / 222 / 225 | 14.8 |
 
 The current is that of the amplifier and CMFB over the swing, including the references. With a common-mode step of 70 mV on both input plates for every 450 mV plate step, which stands for the common-mode charge of the array, the output common mode ends 24 mV higher at ff_hot_lv and the lowest gain falls from 282 to 260. The margins at that operating point are 86.7 deg (dm) and 91.8 deg (cm).
+
+With device mismatch (the kit's mismatch models, ten fixed seeds of the amp bench) the lowest gain is 261 at ff_hot_lv and 376 at tt, sum_ratio stays between -0.0027 and -0.0052, and both margins move by less than 1 deg. ntail has a sigma of 2.1 mV at ff_hot_lv over 60 samples of the autozero operating point.
