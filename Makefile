@@ -6,8 +6,9 @@ PYTHON ?= python3
 CELLS := bias amp cmfb array comparator drive
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQ := build/seq/seq.spice build/seq/seq.vvp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists seq symbols harness run check clean
+.PHONY: all netlists seq symbols harness run crossings check clean
 
 all: netlists seq
 
@@ -44,12 +45,19 @@ symbols: | $(HOME)/.xschem
 harness:
 	$(PYTHON) benches/make_harness.py > benches/harness.inc
 
+# one kernel of the Sobel bench, the positive edge
 run: all
-	signoff sim signoff/julvex.toml sobel --corner tt | grep -E '^(out_mv|ideal_mv|error_mv) ='
+	signoff sim signoff/julvex.toml sobel --corner tt --at nk=1
+
+# block benches at the crossings of the ranges, outside CI
+crossings: all
+	signoff run benches/crossings.toml
 
 check: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/julvex.toml; status=$$?; echo; echo 'signoff/pending:'; cat signoff/pending; exit $$status
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; echo 'signoff/pending:'; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 comparator decisions at thresholds of -200, 0 and +200 mV
 
-.param vrefv=0.6 vocmv={0.45*vdd} rise=150p
+.param vrefv=0.6 vocmv={0.5*vdd} rise=150p
 .param t1=-0.2 d1=-0.15 t2=-0.2 d2=-0.25 t3=0 d3=0.05 t4=0 d4=-0.05 t5=0.2 d5=0.25 t6=0.2 d6=0.15
 
 vsupply vdd 0 {vdd}

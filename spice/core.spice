@@ -6,9 +6,9 @@
 + pb0_b pb1_b pb2_b pb3_b pb4_b pb5_b pb6_b pb7_b pb8_b
 + ra ra_b rb rb_b sh sh_b bs bt
 
-xamp vdd vss vbp vcmfb sump sumn outp outn az1 az1_b az2 hold amp
+xamp vdd vss vbp vcmfb sump sumn outp outn az1 az1_b az2 hold vbf amp
 
-xcmfb vdd vss outp outn vocm vbn vcmfb p1 p1_b p2 p2_b pre pre_b hold cmfb
+xcmfb vdd vss outp outn vocm vbf vcmfb p1 p1_b p2 p2_b az2 az2_b hold cmfb
 
 xarray vdd vss vref vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vin8 sump sumn outp outn vocm
 + pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8

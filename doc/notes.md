@@ -56,7 +56,7 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Simulation time.** A whole-circuit run costs about 60 to 85 s of CPU for each microsecond simulated at tt with reltol = 1e-3 (the Sobel bench of 7.3 us took 617 s, the power-down bench with seq as 217 kit cells 85 s for 2.5 us), against the plan's 90 s a run. The operating point of the many latches cost about 20 s and often failed, so the benches start with uic from a 50 ns supply ramp. The budget is not met and the CI time follows from it.
 
-**Timestep too small (open).** With Gear integration at reltol = 1e-3 the active bench stopped at 7 ns, on a 20 ns supply ramp, and the testmode bench at 12.9 us of its tt run, both with 'timestep too small' on a node driven from a bench source through a resistor. A 50 ns ramp cured the first. The trapezoidal method passed the ramp case that Gear failed reproducibly and ran about 30 % faster, but a whole run with it stopped the testmode run at ss_cold (4.67 us) and one of the 30 offset samples (4.12 us) instead, so Gear was kept. Tighter settings were not tried over a whole run, because reltol = 1e-4 about doubles the CPU time. The testmode row stays open at tt.
+**Timestep too small on vth.** The testmode bench stopped at 12.92 us of its tt run with 'timestep too small' (step 6.25e-21 s) on node vth, and the stop repeated exactly in a second run. vth is the threshold pin, fed from the bench through 1 kOhm, and carried only about 7 fF of its own: the comparator's sampling switches and 5 fF of wire. Every other node before it in the node list converged, so Newton failed on vth itself while the rest of the macro was quiet (the stop fell on the first phase tap's ramp, with ap 0.84 uV from vth). A charge error of a fraction of a femtocoulomb on a node that small is already more than the convergence tolerance, and the comparator's 41 fF sampling capacitor is switched straight onto it in every kernel. The fix is in the comparator: vth carries 200 fF of cap_cmim at its input, which also keeps the sampling kickback off the threshold line of the user. The same tt run then completed with all six pass bits right (errors = 0). Of the two trapezoidal runs of the first cut that stopped, the offset sample stopped at 4.12 us, the moment valid rises and the comparator's input capacitors move from vth to the outputs. Its node was not recorded.
 
 **Gain error at full scale (open).** The fullscale bench reads +372.8 and -373.4 mV against +-400 mV at tt, a gain error near 7 %, while the amplifier's lowest gain there is 123. The finite-gain estimate with the Cc divider and the summing-node capacitance gives under 2 %, so a further cause has not been found yet. It leaves 27 mV of error at tt and 43 mV at ff_hot, where the gain is 27.
 
