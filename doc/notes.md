@@ -10,11 +10,19 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **A single NMOS cannot reach the gain target.** An NMOS alone gives an intrinsic gain of 30 to 50 at any length in this kit. Each inverter device is a self-cascode pair of L = 1 um, which raises the output resistance 5 to 10 times with 0.2 V or more across it. The amp bench reads a lowest gain of 123 over +-200 mV of swing at tt.
 
-**Headroom at ss_cold (open).** The two self-cascode inverter devices need about 0.93 V at 5 uA a half at ss_cold, which leaves 0.15 V for the head and foot at 1.08 V. The common-mode loop gain falls to 0.51 and has no unity crossing, so the amp bench prints no common-mode phase margin there. The design review's headroom case (DR3) assumed simple devices with lower thresholds than these models give. It is listed as pending.
+**One shared gate per half gave neither headroom nor swing.** With one gate per half at the output's quiescent level, both top devices stay saturated only while the output is within about Vth_n + |Vth_p| of the gate, which is near 0.4 V at ff_hot, while the stack needs Vgs_n + |Vgs_p| plus the head and foot, which does not fit 1.08 V at ss_cold. The first cut showed both: at ss_cold the self-cascodes took 0.93 V at 5 uA, the foot was in triode and the common-mode loop had no unity crossing (gain 0.51), and at ff_hot the top NMOS left saturation at the low output, so the lowest gain was 27 (amp bench). vocm cannot mend both. Each half now has separate PMOS and NMOS gates, each with its own offset capacitor. The PMOS gate is autozeroed to the output, the NMOS gate to vgn from a replica of the foot and the NMOS self-cascode, the PMOS pairs sit on an rppd head, and vocm is vdd / 2. The lowest gain is now 282 to 475 over the corners and crossings (amp bench).
 
-**Gain at ff_hot (open).** At the low output extreme the inverter NMOS drain sits 0.2 V below its gate, and its threshold at 85 C is only about 0.2 V, so it leaves saturation and the lowest gain over the swing is 27 (93 at mid-swing). A narrower NMOS raises it but puts the tails in triode at tt. The fix has to come from the output swing, vocm or the tail headroom, which also bears on the ss_cold case above. It is listed as pending.
+**The gate-drain overlap bypassed the offset capacitor.** The inverter gate, not the summing node, is the virtual ground. The 14.3 fF of overlap of the 16 um top devices coupled each output onto its gate past Cc, so the summing node sat at -0.033 vod at tt and every packet lost about 5 % (full scale 372.8 mV against 400 mV, fullscale bench at tt). Each top device now has a dummy of the same type and half its width, with source and drain on the opposite output. It cancels the overlap at every corner and shrinks with it after extraction. The amp bench reads sum_ratio of -0.0023 to -0.0046 over the corners and crossings, against -0.0325 before, which leaves only the finite-gain term.
 
-**Preset against the autozeroed inverters.** During the preset cycle the autozeroed inverters hold their trip point against the vocm divider, so the output common mode ends the preset at 0.535 V at tt instead of 0.54 V, and at 0.652 V at ff_hot against 0.594 V. The remaining error then decays by about a third a cycle through the refresh capacitors, which the wakeup bench measures.
+**ntail followed mismatch several times over.** A replica foot a few thermal voltages below its saturation voltage moved its drain by about three times its own threshold error, and a 30-seed mismatch run of the autozero operating point gave ntail a sigma of 8.3 mV at ff, 85 C, 1.08 V, against the 19 mV that the top NMOS kept at the low output. The foot and its replica now run in deep triode with more overdrive, and the replica devices are larger. The same run over 60 seeds gives a sigma of 2.1 mV.
+
+**Loop gain below 100 at the low output at 85 C.** With a 4 kOhm head, a 6u bottom NMOS and ntail near 86 mV the differential loop gain at 10 kHz at ff, 85 C, 1.08 V was 51 to 59 with the outputs at vocm +- 200 mV. A 1.1 kOhm head, the foot in deep triode (ntail 37 mV) and a 3u bottom NMOS raised it to 90 in the half at the low output, 131 at the high output and 143 at mid-swing, and ff_hot gives 93. The top NMOS keeps 33 mV above its saturation voltage there, so the limit is its output conductance at 85 C, not headroom. Longer NMOS devices lowered the gain, because their larger gates load the offset capacitor's divider. The specification's 40 V/V holds with a wide margin, and the fullscale bench shows what the gain costs.
+
+**The CMFB has little authority over the foot in deep triode.** The foot's transconductance in triode follows its drain voltage, so the loop broken at the foot gate alone reaches only 0.11 to 0.15 (amp bench). The common mode is held by the charge on Cout through the offset capacitors and both gates, a loop of 6 to 8 at low frequency with 87 to 93 deg of margin, and the switched-capacitor CMFB trims it. The outputs leave autozero at the PMOS diode level and start a kernel at vocm + (V_az - vocm) / (1 + T), 30 mV above vocm at ff_hot and 13 mV at tt, and a common-mode charge from the array stays on the outputs for the kernel.
+
+**Vectors vanished between analyses in the amp bench.** In an ngspice control block a let belongs to the plot of the last analysis, so values taken from the autozero operating point were gone after the transient, and a failed analysis left old values in place. Values that must outlive an analysis are kept in shell variables, every result starts from a sentinel, and the bench prints an error line in place of a figure whose sentinel survives.
+
+**make symbols kept a symbol whose pins had changed.** xschem refuses to load a schematic whose pins differ from its existing symbol, so make_symbol exited with code 10 and left the old amp and cmfb symbols. The old symbols were removed before `make symbols`.
 
 ## Bias
 
