@@ -72,3 +72,143 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - A divider of about 6 uA, and vocm settling with its real load in the bias bench.
      - vocm_settling row of the project's own configuration (vocm within 10 mV in 1 us with its 2 pF load), wakeup row
+
+Review of the first cut
+-----------------------
+
+The first cut, simulated on the schematic at tt, ss_cold and ff_hot and once at the crossings, was reviewed against the specification and the architecture. The faults CR1 to CR5 came from reading its netlists and benches and working their cases by hand, and each was then confirmed by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - CR1
+     - The inverter gate, not the summing node, was the virtual ground. The 14.3 fF of gate-drain overlap of the 16 um top devices coupled each output onto its gate past Cc, so the summing node sat at -0.033 vod at tt, each packet gained 0.947 and the reset of Cin's amplifier-side plate took back 0.36 % of the stored charge a packet. Full scale came to 372.8 mV against 400 mV at tt, with errors of 22.2 mV at ss_cold and 43.3 mV at ff_hot. With infinite gain the overlap alone still left 4.6 %.
+     - critical
+     - Each top device has a dummy of the same type with source and drain on the opposite output, which cancels its overlap at every corner and after extraction. The amp bench prints sum_ratio, (v(sump) - v(sumn)) / vod.
+     - fullscale row at every corner; sum_ratio row of the project's own configuration; model_agreement once the model is built
+   * - CR2
+     - One shared gate per half gave neither headroom nor swing. At ss_cold the self-cascodes left 0.15 V for head and foot at 1.08 V and the common-mode loop had no unity crossing (gain 0.51). At ff_hot the top NMOS left saturation at the low output and the lowest gain was 27. At the crossings the common-mode loop had no unity crossing at sf, -20 C, 1.08 V, and the gain was 21.9 at ff, 85 C, 1.08 V.
+     - critical
+     - Split PMOS and NMOS gates, each with its own offset capacitor. The PMOS gate is autozeroed to the output and the NMOS gate to a replica level, the PMOS pairs sit on an rppd head and the foot runs in deep triode. vocm is vdd / 2. Reviewed before it was built (AR1 to AR7).
+     - amp_gain and cmfb_phase_margin rows at every corner; fullscale row; amp bench at every crossing (``make crossings``)
+   * - CR3
+     - Once drawn, the gates gp and gn are the sensitive nodes: each fF from a gate to its own output costs 0.32 % of gain, a control edge couples about 3 mV per fF into a floating gate, and extracted devices lose 9 nm of overlap length.
+     - moderate
+     - The overlap dummies are devices of the same type, so extraction moves them with the top devices. The routing of the gates is a layout item of the drawn core.
+     - core_sobel_error on the extracted core, which stays pending until the core is drawn
+   * - CR4
+     - A header that cuts seq's rail also drops hold, az, clr and samp, lets the clock run drive's phase taps, leaves seq's outputs at mid-rail while the rail decays, and can let the en synchroniser power up set.
+     - serious
+     - seq sits behind an sg13_hv_pmos header on its own rail. Every seq output is isolated in drive on the always-on rail with its reset value, and seq's en (its synchroniser reset) is held low until a rail sense sees the rail up.
+     - powerdown row at ff_hot; wakeup row, whose deck starts from the cut rail; railup_isolation row and its planted fault; logic_reset row
+   * - CR5
+     - One CI run simulated about 269 us of the whole circuit at 60 to 85 s of CPU a microsecond. A run of CI in a fresh clone took 62 minutes on 8 cores and 372 CPU-minutes, and one testmode run reached signoff's 30-minute limit. drive held 280 of the 433 MOS.
+     - serious
+     - drive of hand-drawn gates, one RC stage per clock edge, the sign of a packet on the amplifier side of the array, a wake-up count of 12 cycles and trapezoidal integration.
+     - CPU time of each bench and of the whole CI, recorded in the design notes
+
+Review of the amplifier rework
+------------------------------
+
+The split-gate amplifier was planned and then reviewed by a reviewer with no part in the plan, who had the specification, the architecture and the plan. Single-device decks at the corners and crossings worked each case. The reviewer was not given the amplifier as a whole to simulate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - AR1
+     - Negative full scale at ff_hot with the sign on the amplifier side. The pixel gate's channel charge pulls the floating amplifier-side plate to -0.18 to -0.24 V for about 3 ns before bt or bx closes, so bs, bt and bx conduct and 0.5 to 1.8 fC a packet becomes differential, 5 to 18 mV at full scale.
+     - serious
+     - Settled with the drive rework (DV1): compensation devices on ia and ib keep the plate above -0.08 V.
+     - fullscale row at ff_hot, whose second kernel is nine packets below vref
+   * - AR2
+     - The array adds 3.0 to 3.5 fC of common-mode charge to each summing node a packet, and the foot path never removes it, so the output common mode drifts 16 to 21 mV over nine packets at ff, 85 C, 1.08 V.
+     - moderate
+     - The compensation devices of DV1 also balance ia against ib. The datasheet states that the common mode is held by the charge on Cout and only trimmed by the CMFB.
+     - amp bench with a common step of 70 mV on both plates at ff, 85 C, 1.08 V (recorded in the design notes); fullscale row at every corner
+   * - AR3
+     - CR2 asks for a loop gain of at least 100 at every corner. The plan gave about 77 at 200 mV of swing at ff, 85 C, 1.08 V.
+     - moderate
+     - Head resistor 1.1 kOhm, the foot in deep triode and a 3u bottom NMOS raise it to 90 at the low output (93 at ff_hot). The rest is the output conductance of the top NMOS at 85 C, and it is recorded as unmet in the design notes. The specification's row (40 V/V) holds.
+     - amp bench at ff_hot and at the crossings; fullscale row at ff_hot
+   * - AR4
+     - The replica foot sat in mild triode, so ntail moved about 3 mV for each mV of its threshold error and sigma(ntail) was about 9 mV at ff, 85 C, against 19 mV of margin at the low output.
+     - moderate
+     - Foot and replica in deep triode with more overdrive, replica devices twice the area. 60 mismatch samples of the autozero operating point give sigma(ntail) = 2.1 mV at ff, 85 C, 1.08 V.
+     - offset row, 30 mismatch samples at tt; mismatch run of the amp bench recorded in the datasheet
+   * - AR5
+     - drive keeps az1 and az2 high while hold is high, but the plan assumed them low, so its hold switches on the NMOS gates and summing nodes were redundant and its wake-up margin was 1.4 cycles, not 2.
+     - minor
+     - The four hold switches were removed, drive's sequence was kept, and the ready count of 12 was taken only after the wakeup bench passed with it.
+     - wakeup row at every corner; logic row for the count
+   * - AR6
+     - At ss_cold and vocm = 0.54 V the array's vocm gate measured 32 kOhm and the CMFB sense gates 300 kOhm, which leaves 0.6 mV of the previous result on the Cout plates.
+     - minor
+     - The array's vocm gates three times wider and the sense gates 2 um wide.
+     - fullscale row at ss_cold, whose second kernel follows the opposite full scale
+   * - AR7
+     - Without the preset, seq's pre register and drive's pre clamp drive nothing.
+     - minor
+     - pre removed from seq, drive and the port lists.
+     - logic row
+
+Review of the drive rework
+--------------------------
+
+The drive and seq power-down rework was reviewed in the same way, by a reviewer with no part in it. The cases were worked with decks of one array packet, one phase stage and the header at the corners and crossings. The ids carry the prefix DV so they do not clash with the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DV1
+     - ff_hot, pixel at vref - 0.4 V. Opening the pixel gate drives the floating plate xa to -0.23 V, and the vref gate drives xb to -0.16 V in every packet. bs and the inactive crossed switch conduct for 3.3 ns, and the packet comes out 1.44 fC too large. Negative full scale reads 16.0 mV high and the negative Sobel edge 8.1 mV high.
+     - serious
+     - Half-width compensation devices on ia and ib, gated by rb_b and rb, with source and drain on the plate.
+     - second kernels of the sobel and fullscale rows at ff_hot
+   * - DV2
+     - The eight open pixel gates on ia make each 400 mV packet move the output common mode by 4.6 to 6.2 mV, 25 to 34 mV over nine packets once the CMFB has removed what it can.
+     - moderate
+     - The compensation devices of DV1 bring the common-mode packet to +0.9 and -2.0 fC.
+     - fullscale row at every corner
+   * - DV3
+     - The phase stage and its reader run from 2.63 ns (ss, bcs passives) to 4.14 ns (ff, wcs passives). The dead time falls below 3 ns at ss with bcs passives and at fs, -20 C, 1.08 V, and the windows below 45 ns at ff with wcs passives. No rppd length meets both limits at every crossing.
+     - moderate
+     - The dead time is held at every pairing. The window at ff with wcs passives is listed with its settling error.
+     - drive_dead_time and drive_phase_window rows at every corner; drive bench at every crossing
+   * - DV4
+     - CR5 was not closed by drive alone. The single-kernel run was 115 to 133 s against 90 s, and the active bench with seq as cells rising from the cut rail at reltol = 1e-4 came to roughly 10 to 20 minutes of CPU.
+     - serious
+     - The shorter wake-up count, trapezoidal integration, and the active bench with en high from its start.
+     - CPU time of each bench, recorded in the design notes
+   * - DV5
+     - CR4 had no working CI coverage. seq in d_cosim drives its outputs to vdd whatever its rail does, and the powerdown bench never raises en, so a missing isolation input passed every row.
+     - moderate
+     - A short rail-up deck at tt with seq as cells that prints the highest switch gate while the rail is cut or rising and after en falls, and a planted fault that removes one isolation input.
+     - railup_isolation row and its [[fault]] entry
+   * - DV6
+     - A 45 um cap_cmim on vdds cannot sit over seq's cells, whose routing and power grid use Metal5 and TopMetal1.
+     - minor
+     - The decoupling capacitor is placed beside seq.
+     - flow rows, once the flow of seq is built
+   * - DV7
+     - The drive and amplifier plans disagreed on az1 and az2 while hold is high, and drive relied on a preset that the amplifier plan removed.
+     - minor
+     - drive's sequence was kept (az1 = az2 = 1 while hold is high), and pre was dropped from seq and drive.
+     - wakeup row at every corner
