@@ -66,7 +66,9 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Timestep too small on vth.** The testmode bench stopped at 12.92 us of its tt run with 'timestep too small' (step 6.25e-21 s) on node vth, and the stop repeated exactly in a second run. vth is the threshold pin, fed from the bench through 1 kOhm, and carried only about 7 fF of its own: the comparator's sampling switches and 5 fF of wire. Every other node before it in the node list converged, so Newton failed on vth itself while the rest of the macro was quiet (the stop fell on the first phase tap's ramp, with ap 0.84 uV from vth). A charge error of a fraction of a femtocoulomb on a node that small is already more than the convergence tolerance, and the comparator's 41 fF sampling capacitor is switched straight onto it in every kernel. The fix is in the comparator: vth carries 200 fF of cap_cmim at its input, which also keeps the sampling kickback off the threshold line of the user. The same tt run then completed with all six pass bits right (errors = 0). Of the two trapezoidal runs of the first cut that stopped, the offset sample stopped at 4.12 us, the moment valid rises and the comparator's input capacitors move from vth to the outputs. Its node was not recorded.
 
-**Gain error at full scale (open).** The fullscale bench reads +372.8 and -373.4 mV against +-400 mV at tt, a gain error near 7 %, while the amplifier's lowest gain there is 123. The finite-gain estimate with the Cc divider and the summing-node capacitance gives under 2 %, so a further cause has not been found yet. It leaves 27 mV of error at tt and 43 mV at ff_hot, where the gain is 27.
+**Gain error at full scale.** The fullscale bench read +372.8 and -373.4 mV against +-400 mV at tt, a gain error near 7 %, although the amplifier's lowest gain there was 123. The cause was the overlap of the inverter's top devices, which made the gate and not the summing node the virtual ground (see the amplifier entry on the overlap bypass). With the overlap dummies the single Sobel kernel at tt reads 176.5 mV against 177.8 mV (sobel bench, nk = 1, tt).
+
+**Trapezoidal integration.** With the reworked drive, trapezoidal integration at reltol = 1e-3 was checked once against Gear at reltol = 1e-4 at tt. The single Sobel kernel gave 176.49 mV against 176.63 mV, and the nominal offset 0.280 mV against 0.270 mV, so both agree within 0.5 mV. The runs took 74 s and 72 s of CPU against 185 s and 186 s, and Gear at reltol = 1e-3 took 99 s for the Sobel kernel. The benches now use trapezoidal integration. In the first cut trapezoidal integration had moved the vth stop to other runs; with vth decoupled it no longer stops.
 
 ## Kit
 
