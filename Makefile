@@ -34,8 +34,12 @@ build/seq/seq.spice: rtl/seq.sv flow/synth.tcl | build/seq
 $(HOME)/.xschem:
 	mkdir -p $@
 
+# make_symbol leaves an existing symbol as it is, so the old one is removed first
+SYMBOLS ?= $(CELLS)
+
 symbols: | $(HOME)/.xschem
-	for cell in $(CELLS); do \
+	for cell in $(SYMBOLS); do \
+	  rm -f xschem/$$cell.sym; \
 	  (cd xschem && $(XSCHEM) --command 'xschem make_symbol' $$cell.sch) || exit 1; \
 	  sed -i '1s|^v {\(.*\)}$$|v {\1\nmade from '$$cell'.sch by make symbols (xschem make_symbol)\n}|' xschem/$$cell.sym; \
 	done

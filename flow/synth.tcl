@@ -66,9 +66,9 @@ set order {vdd vss clk en start test}
 for {set p 0} {$p < 9} {incr p} {
   foreach b {2 1 0} { lappend order w${p}_$b }
 }
-lappend order ready valid err hold pre az
+lappend order ready valid err hold_b az
 for {set b 8} {$b >= 0} {incr b -1} { lappend order sel_$b }
-lappend order neg take xfer samp strobe clr
+lappend order take xfer xp_b xn_b samp strobe_b clr_b
 
 set handle [open $out/raw.spice]
 set text [read $handle]

@@ -17,17 +17,19 @@ module seq (
   output logic       ready,
   output logic       valid,
   output logic       err,
-  output logic       hold,
-  output logic       pre,
+  output logic       hold_b,
   output logic       az,
   output logic [8:0] sel,
-  output logic       neg,
   output logic       take,
   output logic       xfer,
+  output logic       xp_b,
+  output logic       xn_b,
   output logic       samp,
-  output logic       strobe,
-  output logic       clr
+  output logic       strobe_b,
+  output logic       clr_b
 );
+
+  localparam int READY = 12;
 
   logic [1:0] sync;
   logic       reset_n;
@@ -58,9 +60,9 @@ module seq (
 
   assign reset_n = sync[1];
 
-  // The wake-up count stops at 16 and a kernel count at 23, so count[4]
-  // marks the end of wake-up whenever no kernel runs.
-  assign awake = count[4] | run;
+  // The wake-up count stops at READY and a kernel count at 23, so a count
+  // of READY or more marks the end of wake-up whenever no kernel runs.
+  assign awake = count >= READY || run;
 
   // clock gate
   // The latch is cleared with the reset, so the gated clock stays low in
@@ -116,20 +118,20 @@ module seq (
       run   <= 1'b0;
       valid <= 1'b0;
       err   <= 1'b0;
-      az    <= 1'b1;
-      clr   <= 1'b1;
-      hold  <= 1'b1;
-      samp  <= 1'b1;
+      az     <= 1'b1;
+      clr_b  <= 1'b0;
+      hold_b <= 1'b0;
+      samp   <= 1'b1;
     end else if (!awake) begin
-      count <= count + 1'b1;
-      clr   <= count != 15;
-      hold  <= count < 7;
+      count  <= count + 1'b1;
+      clr_b  <= count == READY - 1;
+      hold_b <= count >= 7;
     end else if (run) begin
       if (count == 23) run <= 1'b0;
       else             count <= count + 1'b1;
       valid <= valid || count == 19;
       az    <= count == 0;
-      clr   <= 1'b0;
+      clr_b <= 1'b1;
       samp  <= count < 19 || count == 23;
     end else if (accept) begin
       if (launch) count <= '0;
@@ -137,12 +139,12 @@ module seq (
       valid <= 1'b0;
       err   <= bad;
       az    <= 1'b1;
-      clr   <= 1'b1;
+      clr_b <= 1'b0;
     end
 
   // packet decode
-  // sel, take and neg settle within the dead time after the rising edge and
-  // are gated by phase 1 in drive.
+  // sel and take settle within the dead time after the rising edge and are
+  // gated by phase 1 in drive.
   localparam logic [26:0] TEST_WEIGHTS = {9'b000_000_000, 9'b001_001_010, 9'b010_111_010};
 
   logic [8:0] sign;
@@ -155,19 +157,24 @@ module seq (
     assign sel[p]  = run && slot == p + 1 && (count[0] ? code[1] & !code[0] : code[1] | code[0]);
   end
 
-  assign take   = |sel;
-  assign neg    = |(sel & sign);
-  assign ready  = count[4] & !run;
-  assign strobe = run & count == 21;
+  wire neg = |(sel & sign);
+
+  assign take     = |sel;
+  assign ready    = awake & !run;
+  assign strobe_b = !(run & count == 21);
 
   // falling-edge outputs
+  // The sign goes out as two registered selects, bt and bx in drive, so
+  // neither can glitch while phase 2 closes.
   always_ff @(negedge gclk or negedge reset_n)
     if (!reset_n) begin
       xfer <= 1'b0;
-      pre  <= 1'b0;
+      xp_b <= 1'b1;
+      xn_b <= 1'b1;
     end else begin
       xfer <= take;
-      pre  <= !awake && count == 8;
+      xp_b <= !(take && !neg);
+      xn_b <= !(take && neg);
     end
 
 endmodule

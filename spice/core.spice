@@ -1,20 +1,17 @@
 .subckt core vdd vss vref vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vin8 outp outn vocm vbp vbn
-+ p1 p1_b p2 p2_b pre pre_b hold az1 az1_b az2 az2_b
++ p1 p1_b p2 p2_b hold az1 az1_b az2 az2_b
 + pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8
 + pa0_b pa1_b pa2_b pa3_b pa4_b pa5_b pa6_b pa7_b pa8_b
-+ pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8
-+ pb0_b pb1_b pb2_b pb3_b pb4_b pb5_b pb6_b pb7_b pb8_b
-+ ra ra_b rb rb_b sh sh_b bs bt
++ rb rb_b sh sh_b bt bx
 
 xamp vdd vss vbp vcmfb sump sumn outp outn az1 az1_b az2 hold amp
 
-xcmfb vdd vss outp outn vocm vbn vcmfb p1 p1_b p2 p2_b pre pre_b hold cmfb
+* the preset of this cmfb is no longer driven: pre held low, pre_b high
+xcmfb vdd vss outp outn vocm vbn vcmfb p1 p1_b p2 p2_b vss vdd hold cmfb
 
 xarray vdd vss vref vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vin8 sump sumn outp outn vocm
 + pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8
 + pa0_b pa1_b pa2_b pa3_b pa4_b pa5_b pa6_b pa7_b pa8_b
-+ pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8
-+ pb0_b pb1_b pb2_b pb3_b pb4_b pb5_b pb6_b pb7_b pb8_b
-+ ra ra_b rb rb_b sh sh_b bs bt az2 az2_b array
++ rb rb_b sh sh_b p1 bt bx az2 az2_b array
 
 .ends core

@@ -7,7 +7,7 @@ module seq_reset_tb;
   logic        start;
   logic        test;
   logic [26:0] weights;
-  logic        ready, valid, err, hold, pre, az, neg, take, xfer, samp, strobe, clr;
+  logic        ready, valid, err, hold_b, az, take, xfer, xp_b, xn_b, samp, strobe_b, clr_b;
   logic [8:0]  sel;
 
   seq dut (
@@ -15,8 +15,8 @@ module seq_reset_tb;
     .w0(weights[2:0]), .w1(weights[5:3]), .w2(weights[8:6]), .w3(weights[11:9]),
     .w4(weights[14:12]), .w5(weights[17:15]), .w6(weights[20:18]), .w7(weights[23:21]),
     .w8(weights[26:24]),
-    .ready, .valid, .err, .hold, .pre, .az, .sel, .neg, .take, .xfer,
-    .samp, .strobe, .clr
+    .ready, .valid, .err, .hold_b, .az, .sel, .take, .xfer, .xp_b, .xn_b,
+    .samp, .strobe_b, .clr_b
   );
 
   always #50 clk = !clk;
@@ -26,7 +26,7 @@ module seq_reset_tb;
 
   task automatic sample();
     logic [20:0] outputs;
-    outputs = {ready, valid, err, hold, pre, az, sel, neg, take, xfer, samp, strobe, clr};
+    outputs = {ready, valid, err, hold_b, az, sel, take, xfer, xp_b, xn_b, samp, strobe_b, clr_b};
     samples++;
     for (int i = 0; i < 21; i++)
       if ($isunknown(outputs[i])) begin

@@ -7,15 +7,15 @@ module seq_tb;
   logic       start = 1'b0;
   logic       test = 1'b0;
   logic [2:0] w [9];
-  logic       ready, valid, err, hold, pre, az, neg, take, xfer, samp, strobe, clr;
+  logic       ready, valid, err, hold_b, az, take, xfer, xp_b, xn_b, samp, strobe_b, clr_b;
   logic [8:0] sel;
 
   seq dut (
     .clk, .en, .start, .test,
     .w0(w[0]), .w1(w[1]), .w2(w[2]), .w3(w[3]), .w4(w[4]),
     .w5(w[5]), .w6(w[6]), .w7(w[7]), .w8(w[8]),
-    .ready, .valid, .err, .hold, .pre, .az, .sel, .neg, .take, .xfer,
-    .samp, .strobe, .clr
+    .ready, .valid, .err, .hold_b, .az, .sel, .take, .xfer, .xp_b, .xn_b,
+    .samp, .strobe_b, .clr_b
   );
 
   always #50 clk = !clk;
@@ -29,7 +29,7 @@ module seq_tb;
   bit    result = 0;
   bit    error = 0;
   bit    late_take = 0;
-  bit    late_pre = 0;
+  bit    late_neg = 0;
 
   int test_weights [9] = '{2, -1, 2, 2, 1, 1, 0, 0, 0};
 
@@ -68,7 +68,7 @@ module seq_tb;
     result = 0;
     error = 0;
     late_take = 0;
-    late_pre = 0;
+    late_neg = 0;
   end
 
   always @(posedge clk)
@@ -83,7 +83,7 @@ module seq_tb;
         end
         WAKE: begin
           cycle++;
-          if (cycle == 16) mode = IDLE;
+          if (cycle == 12) mode = IDLE;
         end
         IDLE:
           if (start) begin
@@ -106,7 +106,7 @@ module seq_tb;
   always @(negedge clk)
     if (en) begin
       late_take = packet() >> 5;
-      late_pre = mode == WAKE && cycle == 8;
+      late_neg = packet() >> 4;
     end
 
   // checker
@@ -117,16 +117,16 @@ module seq_tb;
       0:  return "ready";
       1:  return "valid";
       2:  return "err";
-      3:  return "hold";
-      4:  return "pre";
-      5:  return "az";
-      15: return "neg";
-      16: return "take";
-      17: return "xfer";
+      3:  return "hold_b";
+      4:  return "az";
+      14: return "take";
+      15: return "xfer";
+      16: return "xp_b";
+      17: return "xn_b";
       18: return "samp";
-      19: return "strobe";
-      20: return "clr";
-      default: return $sformatf("sel%0d", i - 6);
+      19: return "strobe_b";
+      20: return "clr_b";
+      default: return $sformatf("sel%0d", i - 5);
     endcase
   endfunction
 
@@ -135,12 +135,11 @@ module seq_tb;
 
   function automatic logic [OUTPUTS-1:0] expected();
     logic [5:0] now;
-    logic taken, negative;
+    logic taken;
     logic [8:0] selects;
     logic e_ready, e_valid, e_err, e_hold, e_az, e_samp, e_strobe, e_clr;
     now = packet();
     taken = now[5];
-    negative = now[4];
     selects = taken ? 9'b1 << now[3:0] : 9'b0;
     e_ready = mode == IDLE;
     e_valid = (mode == IDLE && result) || (mode == KERNEL && cycle >= 20);
@@ -150,18 +149,19 @@ module seq_tb;
     e_samp = !(mode == KERNEL && cycle >= 20);
     e_strobe = mode == KERNEL && cycle == 21;
     e_clr = mode == OFF || mode == WAKE || (mode == IDLE && error) || (mode == KERNEL && cycle == 0);
-    return {e_ready, e_valid, e_err, e_hold, late_pre, e_az,
+    return {e_ready, e_valid, e_err, !e_hold, e_az,
             selects[0], selects[1], selects[2], selects[3], selects[4], selects[5],
             selects[6], selects[7], selects[8],
-            negative, taken, late_take, e_samp, e_strobe, e_clr};
+            taken, late_take, !(late_take && !late_neg), !(late_take && late_neg),
+            e_samp, !e_strobe, !e_clr};
   endfunction
 
   task automatic check();
     logic [OUTPUTS-1:0] want, got;
     want = expected();
-    got = {ready, valid, err, hold, pre, az,
+    got = {ready, valid, err, hold_b, az,
            sel[0], sel[1], sel[2], sel[3], sel[4], sel[5], sel[6], sel[7], sel[8],
-           neg, take, xfer, samp, strobe, clr};
+           take, xfer, xp_b, xn_b, samp, strobe_b, clr_b};
     checks++;
     for (int i = 0; i < OUTPUTS; i++)
       if (got[OUTPUTS-1-i] !== want[OUTPUTS-1-i]) begin
