@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQ := build/seq/seq.spice build/seq/seq.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists seq symbols harness run crossings check clean
+.PHONY: all netlists schematics seq symbols harness run crossings check clean
 
 all: netlists seq
 
@@ -20,6 +20,12 @@ build/xschem/%.spice: xschem/%.sch | build/xschem $(HOME)/.xschem
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.raw.spice > $@
 	rm build/xschem/$*.raw.spice
 	grep -q '^\.subckt $* ' $@
+
+# drive and array are drawn from their device tables
+GENERATED := drive array
+
+schematics:
+	for cell in $(GENERATED); do $(PYTHON) xschem/gen/$$cell.py xschem/$$cell.sch || exit 1; done
 
 build/xschem build/seq:
 	mkdir -p $@
