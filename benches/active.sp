@@ -3,7 +3,11 @@ Julvex mean supply current over one kernel
 .include build/seq/seq.spice
 
 * the 24 cycles of the kernel end 400 ns after valid rises
-.param nk=1
+.param nk=1 ten=1n
+
+* The cells of seq stop on 'timestep too small' while their rail rises alone behind the header,
+* so en is high from the start and vdds rises with the supply ramp, at reltol = 1e-4.
+.option reltol=1e-4
 
 .control
 set num_threads=1
