@@ -4,11 +4,11 @@ Julvex computes a 3x3 weighted sum of pixel voltages in the charge domain for th
 
     outp - outn = (Cin / Cout) * sum_k w_k (vin_k - vref),   Cout / Cin = 9
 
-as a differential voltage of at most +-400 mV around vocm = 0.45 vdd. A kernel takes 24 cycles of a 10 MHz clock (2.4 us). The macro runs from one supply of 1.08 to 1.32 V over -20 to 85 C on IHP SG13G2 (sg13_lv devices, cap_cmim, rppd) and powers down between frames.
+as a differential voltage of at most +-400 mV around vocm = vdd / 2. A kernel takes 24 cycles of a 10 MHz clock (2.4 us). The macro runs from one supply of 1.08 to 1.32 V over -20 to 85 C on IHP SG13G2 (sg13_lv devices, cap_cmim, rppd) and powers down between frames.
 
 ## Operation
 
-Each unit of weight is one charge packet. In phase 1 (clock high) the input plate of CinA takes the pixel and that of CinB takes vref, while both amplifier-side plates are held at vss. For a negative weight the two input plates are exchanged. The amplifier-side plates open first, then the input plates. In phase 2 the amplifier-side plates reach the summing nodes and the two input plates are shorted, so each side receives Cin (vin_k - vref) / 2 with opposite signs and the packet is purely differential. Pixel p owns cycles 2 + 2p and 3 + 2p and gives a packet in the first of them if abs(w_p) >= 1 and in the second if abs(w_p) = 2.
+Each unit of weight is one charge packet. In phase 1 (clock high) the input plate of CinA takes the pixel and that of CinB takes vref, while both amplifier-side plates are held at vss. The amplifier-side plates open first, then the input plates. In phase 2 the two input plates are shorted and the amplifier-side plates reach the summing nodes, CinA to sump and CinB to sumn for a positive weight (bt) and crossed for a negative one (bx). Each side receives Cin (vin_k - vref) / 2 with opposite signs, so the packet is differential. Pixel p owns cycles 2 + 2p and 3 + 2p and gives a packet in the first of them if abs(w_p) >= 1 and in the second if abs(w_p) = 2.
 
 The amplifier is a fully differential pair of autozeroed CMOS inverters with separate PMOS and NMOS gates, described in its own section below. During autozero (cycles 0 and 1) the summing nodes are held at vss and the output plates of the feedback capacitors at vocm, so both outputs start the kernel near vocm and neither the inverter offset nor the trip-point mismatch of the two halves reaches the output.
 
@@ -110,9 +110,99 @@ The current is that of the amplifier and CMFB over the swing, including the refe
 
 With device mismatch (the kit's mismatch models, ten fixed seeds of the amp bench) the lowest gain is 261 at ff_hot_lv and 376 at tt, sum_ratio stays between -0.0027 and -0.0052, and both margins move by less than 1 deg. ntail has a sigma of 2.1 mV at ff_hot_lv over 60 samples of the autozero operating point.
 
+## Drive and array
+
+drive turns the clock and the outputs of seq into the switch gates of the array, the amplifier, the CMFB and the comparator. It is built from 180 hand-drawn MOS (179 sg13_lv devices and one sg13_hv_pmos header), two rppd resistors and three cap_cmim capacitors, with no kit standard cells. It also carries the supply of seq (vdds), which it cuts while en is low, and it isolates every output of seq on the always-on rail. Both schematics are generated from device tables by xschem/gen/drive.py and xschem/gen/array.py (`make schematics`), and the reason for each size is written beside the device.
+
+### Phases
+
+The clock enters through a NAND3 with arm and hold_b, so the phases stop in power-down and until the wake-up count releases hold. Its output a_b and the inverted clock a each drive one rppd (0.5 um wide, 62 um from a and 99 um from a_b) into a 5.72 um square cap_cmim. Each RC node is read by a NAND with a 4 um PMOS against a 0.3u/1u NMOS, which trips near vdd - |Vtp|. A slow PMOS then shortens the stage that the wcs passives lengthen, so the delay moves little between ss_cold and ff_hot.
+
+    p1 = nor(p1_b, a_b)          p1x = nor(h1, a_b)          h1 = nand(rc1, arm)
+    p2 = nor(p2_b, ck)           p2x = nor(h2, ck)           h2 = nand(rc2, arm, hold_b)
+    bt = nor(p2_b, xp_b, ck)     bx = nor(p2_b, xn_b, ck)
+    pa_k = p1x and sel_k         rb = p1x and take           sh = p2x and xfer
+
+p1 is bs in the array and the phase-1 switch of the CMFB. ck is the clock gated by pd, high in power-down. bt and bx open with p2 on the clock edge, one gate before the input plates, which gives the bottom-plate lag inside the dead time. The input-plate drivers are a NAND2 and an inverter behind p1x or p2x, sized to close fast and open late.
+
+### Array
+
+Each pixel has one transmission gate onto the input plate ia (4u/1u NMOS, 8u/1u PMOS), and vref has one gate onto ib. The sign of a packet is applied on the amplifier side: in phase 2, bt connects xa to sump and xb to sumn, and bx connects xa to sumn and xb to sump. bs holds xa and xb at vss in phase 1. Half-width compensation devices on ia and ib, with source and drain on the plate and gated by rb_b and rb, take back the channel charge of the gates that open at the end of phase 1. Without them, xa is driven below vss at ff_hot and bs and the inactive crossed switch leak charge from the packet. The vocm switches of the Cout output plates are three times their first size (MNVP and MPVP 6u/12u).
+
+### Sequencer supply and isolation
+
+seq sits on vdds behind an sg13_hv_pmos of 100u/0.45u in 10 fingers, with a 45 um square cap_cmim (3 pF) on vdds and a 0.15u/1u NMOS that holds vdds at vss while en is low. The header gate is pulled down by a 0.15u/6u NMOS, so vdds rises over about 40 ns and the inrush stays small. arm is en and the rail sense (two stacked 0.15u NMOS against a 2u PMOS on vdds), and it is seq's en input, so seq stays in reset until its rail is up. pd is the inverse of arm.
+
+Every seq output ends in drive in a gate whose other input is forced by arm, pd or a phase that is low in power-down, or in a 0.3u NMOS clamp to vss (ready, valid, err). Each forced value equals what seq gives in reset.
+
+| seq output | gate in drive | value while en is low |
+|---|---|---|
+| hold_b | holdo = nand(hold_b, arm), and the clock gate and h2 | hold = 1 |
+| az | az1_b = nor(holdo, az) | az1 = az2 = 1 |
+| sel0 to sel8, take | nand(p1x, sel_k), nand(p1x, take) | input gates open |
+| xfer | nand(p2x, xfer) | sh open |
+| xp_b, xn_b | nor(p2_b, x, ck) | bt = bx = 0 |
+| samp | samp_b = nor(samp, pd) | samp = samd = 1 |
+| strobe_b | strb = nor(strobe_b, p1_b) | strb = 0 |
+| clr_b | clro = nand(clr_b, arm) | clr = 1 |
+| ready, valid, err | clamp on pd | 0 |
+
+drive keeps az1 and az2 high whenever hold is high. There is no CMFB preset. The refresh capacitors are set by the first p1 after hold falls, while az2 holds the sense plates at vocm.
+
+### Ports of drive
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | always-on rail |
+| vdds | output | supply of seq, cut while en is low |
+| clk, en | input | macro pins |
+| arm | output | en and the rail of seq up; seq's en input |
+| hold_b, az, sel0 to sel8, take, xfer, xp_b, xn_b, samp, strobe_b, clr_b | input | seq outputs |
+| ready, valid, err | inout | seq outputs that are macro pins, clamped to vss while en is low |
+| p1, p1_b, p2, p2_b | output | CMFB phases; p1 is also bs of the array |
+| holdo, az1, az1_b, az2, az2_b | output | amplifier, CMFB and array |
+| pa0 to pa8, pa0_b to pa8_b, rb, rb_b, sh, sh_b, bt, bx | output | array |
+| sampo, samp_b, samd, samd_b, strb, clro | output | comparator |
+
+### Timing
+
+The drive bench (benches/drive.sp) runs drive on the array with the gate loads of the amplifier, CMFB and comparator, seq outputs from sources 1 ns after their clock edge through 1 kOhm, and packets of both signs and a weight of 2. Dead time is the smallest gap at 50 % of vdd between any phase-1 switch (p1, pa_k, pa_k_b, rb, rb_b) and any phase-2 switch (p2, bt, bx, sh, sh_b). The window of a phase runs from the last of its switches closing to the first opening. The lag runs from the amplifier-side switch falling through 0.3 V to the first input-plate signal leaving its rail.
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| dead time | 3 ns | 3.35 ns | 4.05 ns | 3.21 ns |
+| phase window | 45 ns | 45.87 ns | 45.10 ns | 45.85 ns |
+| bottom-plate lag | | 0.049 ns | 0.099 ns | 0.029 ns |
+| supply current, a packet every cycle | | 10.0 uA | 8.3 uA | 13.6 uA |
+
+Each column is one run of `signoff sim signoff/julvex.toml drive --corner CORNER` on the schematic, about 16 s of CPU each. The crossings of the passives against the transistors were not run.
+
+### Rail-up
+
+The rail-up bench (benches/railup.sp) runs drive with seq as kit cells from the cut rail. en rises between clock edges at 133 ns, the wake-up count releases hold, and en falls again in phase 1 at 1.145 us. switch_mv is the largest move of any switch gate towards its wrong state while the rail is cut or rising and from 5 ns after en falls. The deck sets reltol = 1e-4 itself, which overrides the configuration's 1e-3 because its .option line comes later.
+
+| figure | tt |
+|---|---|
+| switch gate towards its wrong state (railup_isolation, at most 50 mV) | 3.04 mV |
+| hold falls after arm | 9.47 clock cycles |
+| arm after en | 40.6 ns |
+| vdds when arm rises | 0.774 V |
+
+`signoff sim signoff/julvex.toml railup --corner tt`, 267 s of CPU. The row is held at tt only.
+
+### Power-down of drive
+
+| figure | tt |
+|---|---|
+| whole circuit in power-down, clock running, seq as kit cells behind the header | 0.0127 uA |
+
+`signoff sim signoff/julvex.toml powerdown --corner tt`, 74 s of CPU. The figure that the specification holds is at ff_hot.
+
 ## Power-down and wake-up
 
-While en is low the bias, the vocm divider and the amplifier are off, the foot gate, the summing nodes and the outputs are held at vss, and the sequencer is held in reset. The clock keeps running. After en rises the sequencer synchronises it in two flip-flops and counts 16 cycles. The bias starts at once, the CMFB capacitors are preset across vocm and vbn for one cycle at count 8, and the common mode settles with autozero closed. ready then rises and start is accepted. start is ignored while ready is low or a kernel runs.
+While en is low the bias, the vocm divider and the amplifier are off, the foot gate, the summing nodes and the outputs are held at vss, and the phases rest low. The sequencer's own rail is cut by a header in drive, and every sequencer output is held in drive at its reset value (hold and autozero closed, every array switch open, ready, valid and err low). The clock keeps running and draws no current.
+
+After en rises the header brings up the sequencer's rail within about 40 ns, and a rail sense releases the sequencer's reset once the rail is above about 0.6 vdd. The sequencer synchronises en in two flip-flops and counts 12 cycles. The bias starts at once, hold falls at count 8, and the common mode settles with autozero closed. ready then rises and start is accepted. start is ignored while ready is low or a kernel runs.
 
 ## Test mode
 
@@ -169,11 +259,11 @@ The full-scale error at ff_hot, the amplifier gain at ff_hot, the common-mode ma
 | block | view | content |
 |---|---|---|
 | bias | xschem | beta multiplier on rppd with start-up and power-down, vbp and vbn, the vocm divider of about 6 uA |
-| amp | xschem | two self-cascode inverters with shared head and foot, the Cc pair, autozero switches |
-| cmfb | xschem | switched-capacitor CMFB with sense and refresh capacitors and preset switches |
-| array | xschem | input transmission gates, amplifier-side NMOS switches, CinA, CinB and 18 Cout units of 100 fF, output-plate switches |
+| amp | xschem | two split-gate self-cascode inverters with overlap dummies, rppd head, replica-biased foot, offset capacitors and autozero switches |
+| cmfb | xschem | switched-capacitor CMFB onto the foot gate, with sense and refresh capacitors |
+| array | xschem, generated by xschem/gen/array.py | one input gate a pixel onto CinA and one vref gate onto CinB, compensation devices, straight (bt) and crossed (bx) amplifier-side switches, 18 Cout units of 100 fF, output-plate switches |
 | comparator | xschem | switched-capacitor input, PMOS-input StrongARM latch, SR latch of kit cells |
-| drive | xschem | non-overlap phase generator with rppd and cap_cmim delays, switch drivers of kit cells |
+| drive | xschem, generated by xschem/gen/drive.py | phase generator with one rppd and cap_cmim stage a clock edge, hand-drawn switch drivers, the sequencer's header and isolation |
 | core | SPICE | amp, cmfb and array |
 | julvex | SPICE | the whole macro |
 | seq | SystemVerilog | phase sequencer with wake-up count, test mode and weight checks |

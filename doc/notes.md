@@ -42,7 +42,13 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **A delay line of 23 delay cells made the whole circuit too slow to simulate.** The first phase generator tapped one line of 23 sg13g2_dlygate4sd3_1 cells for the lag and dead time. Every clock edge then ran 46 transitions through the line, which set the timestep of the whole-circuit transient: 1.5 us of the Sobel bench took 135 s of CPU at tt, mostly in 6400 timepoints. The line also drew about 8 uA at 10 MHz and leaked 12 to 14 nA a cell at ff_hot. It was replaced by three taps, each an rppd resistor into a 50 fF cap_cmim followed by two inverters. The same 1.5 us then took 49 s. The taps measure 2.1, 4.7 and 2.0 ns at tt, 1.7, 3.9 and 1.6 ns at ff_hot, and 3.0, 6.2 and 2.8 ns at ss_cold in a chain run alone, and the chain draws 3.8 uA at tt.
 
-**Phase width below 45 ns at ss_cold.** Each phase is the half period less the lag and the dead time. A 2 ns lag and at least 3 ns of dead time at ff_hot leave about 41 ns at ss_cold, where the amplifier time constant is near 5.5 ns, so the transfer still settles over more than seven time constants.
+**Phase width below 45 ns at ss_cold.** Each phase of the first generator was the half period less the lag and the dead time, and its taps moved by 60 to 75 % between ss_cold and ff_hot, so the windows came to 37.4 to 42.6 ns. In the reworked drive each clock edge drives one rppd into a cap_cmim, read by a NAND with a strong PMOS and a weak long NMOS that trips near vdd - |Vtp|. A slow PMOS then shortens the stage that wcs passives lengthen, and the stage moves by about 13 % between ss_cold and ff_hot. The amplifier-side switches open with the phase on the clock edge and the input plates one gate later, so the bottom-plate lag sits inside the dead time. The drive bench reads dead times of 3.35, 4.05 and 3.21 ns and windows of 45.87, 45.10 and 45.85 ns at tt, ss_cold and ff_hot.
+
+**Kit cells made drive the bulk of the simulation.** drive held 280 of the 433 MOS as kit cells, and 18 pixel gates each needed their own driver. The sign of a packet now moves to the amplifier side of the array (bt and bx), each pixel has one gate onto ia, and drive is 180 hand-drawn MOS. A single Sobel kernel with wake-up fell from 306 s to 99 s of CPU at tt with Gear integration.
+
+**Channel charge drove the floating plate below vss.** With the sign on the amplifier side, the pixel gate's channel charge pulled the amplifier-side plate to -0.23 V at ff_hot before bt or bx closed, and bs and the inactive crossed switch then leaked 1.44 fC of the packet (a deck of one packet). Half-width compensation devices on ia and ib, gated by rb_b and rb, take that charge back and also balance the two plates.
+
+**Schematic notes out of step with the sizes.** The notes beside the header gate and p1x disagreed with the sizes drawn. drive and array are now generated from device tables by xschem/gen, which write each note next to the size that it explains.
 
 ## Sequencer
 
@@ -58,7 +64,9 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **A start with bad weights restarted the wake-up count.** Found by the logic testbench and fixed in seq.sv.
 
-**Power-down leakage at ff_hot (open).** Measured per cell at ff_hot, a flip-flop leaks 21 nA and a plain gate 0.5 to 9 nA, about three times the design review's estimate. The weight checks alone take 91 of the 217 cells of seq. The powerdown bench gives the total at ff_hot; the sg13_hv header that the plan holds in reserve has not been added.
+**Power-down leakage at ff_hot.** Measured per cell at ff_hot, a flip-flop leaks 21 nA and a plain gate 0.5 to 9 nA, about three times the first estimate, and the powerdown bench read 1.50 uA at ff_hot. seq now sits on its own rail behind an sg13_hv_pmos header of 100u/0.45u, which leaks about 1 nA at ff_hot against 10 nA for an sg13_lv device of the same on-resistance. Every seq output is isolated in drive with its reset value, and seq's en is held low until a rail sense sees its rail up.
+
+**Timestep too small while seq's rail rises.** With seq as kit cells, the rail-up bench stopped at tt with 'timestep too small' on node clk 3 ns after en rose, at reltol = 1e-3. It stopped the same way with a 1 Ohm clock source, 100 fF on clk, other clock edges, other gmin, rshunt, itl4, vntol and abstol, maxord = 2, KLU and reltol = 3e-4, and the node named moved to vdds when vdds was driven from a source. No circuit fault was found, so the stop follows the cells of seq while their rail moves. The rail-up deck sets reltol = 1e-4 itself, and its .option line comes after the configuration's. The tt run then completes in 267 s of CPU.
 
 ## Whole circuit
 
