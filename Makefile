@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 CELLS := bias amp cmfb array comparator drive
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-SEQ := build/seq/seq.spice build/seq/seq.vvp
+SEQ := build/seq/seq.spice build/seq/seq_cells.spice build/seq/seq.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists schematics seq symbols harness run crossings check clean
@@ -38,6 +38,10 @@ build/seq/seq.vvp: rtl/seq.sv | build/seq
 build/seq/seq.spice: rtl/seq.sv flow/synth.tcl | build/seq
 	yosys -q -c flow/synth.tcl
 
+# the cells under another name, for a bench that runs them beside the co-simulated macro
+build/seq/seq_cells.spice: build/seq/seq.spice
+	sed -e 's/^\.subckt seq /.subckt seq_cells /' -e 's/^\.ends seq$$/.ends seq_cells/' $< > $@
+
 $(HOME)/.xschem:
 	mkdir -p $@
 
@@ -53,6 +57,7 @@ symbols: | $(HOME)/.xschem
 	rm -rf xschem/simulations
 
 harness:
+	$(PYTHON) benches/make_harness.py pins > benches/pins.inc
 	$(PYTHON) benches/make_harness.py > benches/harness.inc
 
 # one kernel of the Sobel bench, the positive edge

@@ -1,14 +1,14 @@
-Julvex mean supply current over one kernel
+Julvex mean supply current over one kernel, analog blocks
 .include benches/harness.inc
-.include build/seq/seq.spice
+.include spice/seq_cosim.spice
 
-* the 24 cycles of the kernel end 400 ns after valid rises
-.param nk=1 ten=1n
+* one Sobel kernel, bottom row 400 mV above vref; benches/seq_current.sp runs the same pins
+.param nk=1
+.param wt0_0=-1 wt1_0=-2 wt2_0=-1 wt6_0=1 wt7_0=2 wt8_0=1
+.param dv6_0=0.4 dv7_0=0.4 dv8_0=0.4
 
-* The cells of seq stop on 'timestep too small' while their rail rises alone behind the header,
-* so en is high from the start and vdds rises with the supply ramp, at reltol = 1e-4.
-.option reltol=1e-4
-
+* seq is co-simulated here and draws nothing; its cells run alone afterwards
+* (benches/seq_current.py), because behind drive's header they stop this transient
 .control
 set num_threads=1
 save i(vdd) valid
@@ -18,7 +18,7 @@ meas tran tvalid when v(valid)=0.5 rise=1
 let tfrom = tvalid - 2.0u
 let tto = tvalid + 0.4u
 meas tran idd_mean avg idd from=$&tfrom to=$&tto
-let idd_ua = idd_mean * 1e6
-echo "idd_ua = $&idd_ua"
+let analog_ua = idd_mean * 1e6
+echo "analog_ua = $&analog_ua"
 .endc
 .end

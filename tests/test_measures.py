@@ -61,12 +61,19 @@ def test_garbled_deck_gives_no_figure():
 
 
 def test_harness_is_current():
-    made = subprocess.run([sys.executable, ROOT / "benches" / "make_harness.py"], capture_output=True, text=True, check=True)
-    assert made.stdout == (ROOT / "benches" / "harness.inc").read_text()
+    for argument, name in (([], "harness.inc"), (["pins"], "pins.inc")):
+        made = subprocess.run([sys.executable, ROOT / "benches" / "make_harness.py", *argument], capture_output=True, text=True, check=True)
+        assert made.stdout == (ROOT / "benches" / name).read_text(), name
+
+
+def test_harness_refuses_an_unknown_argument():
+    made = subprocess.run([sys.executable, ROOT / "benches" / "make_harness.py", "everything"], capture_output=True, text=True)
+    assert made.returncode != 0
+    assert "usage" in made.stderr
 
 
 def test_weight_bits_are_twos_complement(tmp_path):
-    harness = (ROOT / "benches" / "harness.inc").read_text()
+    harness = (ROOT / "benches" / "pins.inc").read_text()
     functions = [line for line in harness.splitlines() if line.startswith(".func")]
     assert len(functions) == 2
     weights = [-4, -3, -2, -1, 0, 1, 2, 3]
