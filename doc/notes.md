@@ -44,6 +44,8 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Phase width below 45 ns at ss_cold.** Each phase of the first generator was the half period less the lag and the dead time, and its taps moved by 60 to 75 % between ss_cold and ff_hot, so the windows came to 37.4 to 42.6 ns. In the reworked drive each clock edge drives one rppd into a cap_cmim, read by a NAND with a strong PMOS and a weak long NMOS that trips near vdd - |Vtp|. A slow PMOS then shortens the stage that wcs passives lengthen, and the stage moves by about 13 % between ss_cold and ff_hot. The amplifier-side switches open with the phase on the clock edge and the input plates one gate later, so the bottom-plate lag sits inside the dead time. The drive bench reads dead times of 3.35, 4.05 and 3.21 ns and windows of 45.87, 45.10 and 45.85 ns at tt, ss_cold and ff_hot.
 
+**Phase window below 45 ns at ff with wcs passives (open).** The phase stage follows the passives and its reader the transistors, so the crossings that pair them against each other move the stage both ways, and the window and the dead time trade against each other. Three sizings were run: rppd of 80 and 88 um behind the skewed readers gave windows of 44.8 and 45.0 ns at ff with wcs passives and a dead time of 2.45 ns at ss with bcs passives (trial of the drive plan); 100 um gave windows of about 43.8 ns and a dead time of about 3.0 ns (review deck of one stage and reader); 62 and 99 um, as built, give 44.29 ns and 3.01 ns (make crossings). No length holds both limits at both crossings. The dead time was kept, because an overlap of the phases would short the summing nodes, and the window stands open in the pending list.
+
 **Kit cells made drive the bulk of the simulation.** drive held 280 of the 433 MOS as kit cells, and 18 pixel gates each needed their own driver. The sign of a packet now moves to the amplifier side of the array (bt and bx), each pixel has one gate onto ia, and drive is 180 hand-drawn MOS. A single Sobel kernel with wake-up fell from 306 s to 99 s of CPU at tt with Gear integration.
 
 **Channel charge drove the floating plate below vss.** With the sign on the amplifier side, the pixel gate's channel charge pulled the amplifier-side plate to -0.23 V at ff_hot before bt or bx closed, and bs and the inactive crossed switch then leaked 1.44 fC of the packet (a deck of one packet). Half-width compensation devices on ia and ib, gated by rb_b and rb, take that charge back and also balance the two plates.
