@@ -4,7 +4,7 @@ Julvex is a programmable charge-domain accumulator for the macropixel of a smart
 
     outp - outn = (1/9) * sum_k w_k (vin_k - vref)
 
-One fully differential, autozeroed, current-starved inverter amplifier integrates up to nine charge packets of a 100 fF input capacitor pair on 900 fF feedback capacitors. A weight of 2 is two packets from the same pixel, and a negative weight exchanges the input plates. A switched-capacitor input and a StrongARM latch compare the result with a threshold for the test mode. The macro powers down between frames.
+One fully differential, autozeroed, current-starved inverter amplifier with split PMOS and NMOS gates integrates up to nine charge packets of a 100 fF input capacitor pair on 900 fF feedback capacitors. A weight of 2 is two packets from the same pixel, and a negative weight crosses the amplifier-side plates onto the opposite summing nodes. A switched-capacitor input and a StrongARM latch compare the result with a threshold for the test mode. The macro powers down between frames.
 
 ```
                  vref  vin0..vin8                      vth, vref
@@ -47,10 +47,11 @@ The offset is 2.31 mV of mean with a sigma of 0.22 mV. The Sobel outputs at tt a
 
 ## Use
 
-    make run      # one Sobel kernel at tt: ideal and simulated outputs
-    make check    # what CI runs: build, the project's tests, signoff run, the pending list
+    make run        # one Sobel kernel at tt: ideal and simulated outputs
+    make check      # what CI runs: build, the project's tests, signoff run on every configuration, the pending list
+    make crossings  # the block benches at the crossings of supply, temperature and process (outside CI)
 
-`make` builds every netlist into build/: the xschem schematics (xschem/), the sequencer for Icarus under ngspice's d_cosim and, through Yosys, as a netlist of kit cells (flow/synth.tcl). `make symbols` remakes the xschem symbols from the schematics, and `make harness` remakes the shared bench stimulus from benches/make_harness.py. The CI script is .ci/run, which runs `make check`.
+`make` builds every netlist into build/: the xschem schematics (xschem/), the sequencer for Icarus under ngspice's d_cosim and, through Yosys, as a netlist of kit cells (flow/synth.tcl). `make schematics` regenerates the drive and array schematics from their device tables in xschem/gen, `make symbols` remakes the xschem symbols from the schematics, and `make harness` remakes the shared bench stimulus from benches/make_harness.py. The CI script is .ci/run, which runs `make check`.
 
 ## Tools
 
@@ -60,11 +61,11 @@ The project needs ngspice 45 with XSPICE and the Icarus d_cosim bridge, xschem, 
 
 | folder | holds |
 |---|---|
-| xschem/ | leaf schematics and symbols: bias, amp, cmfb, array, comparator, drive |
+| xschem/ | leaf schematics and symbols: bias, amp, cmfb, array, comparator, drive; xschem/gen holds the generators of drive and array |
 | spice/ | core.spice (amp, cmfb, array), julvex.spice (the macro), seq_cosim.spice (seq through d_cosim) |
 | rtl/ | seq.sv, the phase sequencer |
 | benches/ | ngspice decks, one a bench, and the shared stimulus |
 | flow/ | the Yosys script that maps seq to kit cells |
-| signoff/ | the configuration, the copied limits and the pending list |
+| signoff/ | the configuration, the copied limits (julvex and core) and the pending list |
 | tests/ | pytest tests of the measurement code, the logic testbenches, cases and planted faults |
-| doc/ | datasheet, design review, design notes |
+| doc/ | datasheet, design review, design notes, results at the crossings |
