@@ -21,29 +21,35 @@ The core (amp, cmfb and array) is the unit to be drawn and extracted. The datash
 
 ## Results
 
-All figures below come from one `signoff run signoff/julvex.toml`, run by .ci/run in a fresh clone of commit 20a277a with an empty HOME, and all are schematic simulations (no layout is drawn yet). Each is the worst value of its bench at that corner. Rows marked open stand in signoff/pending with their reason.
+All figures below come from one run of .ci/run in a fresh clone of commit COMMIT with an empty HOME, which runs `signoff run` on every configuration in signoff/. All are schematic simulations, with wire loads estimated, because no layout is drawn yet. Each is the worst value of its bench at that corner. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). A design target is the project's own, tighter aim, and is not a row.
 
-| row | bench | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|
-| Sobel error, 400 mV step edges | sobel | 40 mV | 10.3 mV | 8.7 mV | 13.0 mV | met |
-| error over a set of kernels | kernels | 40 mV | 27.2 mV | | | met |
-| error at plus and minus full scale | fullscale | 40 mV | 27.2 mV | 22.2 mV | 43.3 mV | open at ff_hot |
-| output offset, abs(mean) + 3 sigma, 30 samples | offset | 15 mV | 3.0 mV | | | met |
-| wake-up to the output common mode within 10 mV | wakeup | 2 us | 1.59 us | 1.18 us | 1.49 us | met |
-| power-down current | powerdown | 1 uA | | | 1.50 uA | open |
-| active current over a kernel | active | 60 uA | 29.4 uA | | | met |
-| wrong test-mode bits, 6 cases | testmode | 0 | no result (timestep too small at 12.9 us) | 0, read from the log | 0, read from the log | open |
-| lowest amplifier gain over +-200 mV | amp | 40 V/V | 123 | 197 | 27.4 | open at ff_hot |
-| differential phase margin | amp | 60 deg | 88.2 deg | 88.9 deg | 88.6 deg | met |
-| common-mode phase margin | amp | 45 deg | 107.6 deg | no crossing | 93.8 deg | open at ss_cold |
-| bias start-up | bias | 1 us | 0.33 us | 0.33 us | 0.32 us | met |
-| vocm settling with 2 pF (own row) | bias | 1 us | 0.40 us | 0.46 us | 0.33 us | met |
-| sequencer testbench mismatches | logic | 0 | 0 | | | met |
-| unknown outputs after reset | logic | 0 | 0 | | | met |
-| model against transistors | model | 8 mV | | | | open, no model yet |
-| routed seq, slack | flow | 0 | | | | open, no flow yet |
+| row | bench | limit | design target | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| Sobel error, 400 mV step edges of both signs | sobel | 40 mV | | 1.28 mV | 5.43 mV | 1.79 mV | met |
+| error over a set of six kernels | kernels | 40 mV | | 3.24 mV | | | met |
+| error at plus and minus full scale | fullscale | 40 mV | 10 mV | 3.24 mV | 3.29 mV | 4.52 mV | met |
+| output offset, abs(mean) + 3 sigma of 30 mismatch samples | offset | 15 mV | | 0.64 mV | | | met |
+| wake-up to the output common mode within 10 mV | wakeup | 2 us | | 1.07 us | 1.27 us | 1.06 us | met |
+| power-down current, clock running | powerdown | 1 uA | 0.5 uA | | | 0.184 uA | met |
+| active current over a Sobel kernel | active | 60 uA | | 36.7 uA | | | met |
+| wrong test-mode bits, six cases | testmode | 0 | | 0 | 0 | 0 | met |
+| lowest amplifier gain over +-200 mV of swing | amp | 40 V/V | 70 V/V | 425 | 474 | 342 | met |
+| differential phase margin | amp | 60 deg | | 86.7 deg | 84.0 deg | 86.3 deg | met |
+| common-mode phase margin | amp | 45 deg | | 91.6 deg | 87.0 deg | 92.6 deg | met |
+| summing-node ratio (own row) | amp | +-0.009 | | -0.0030 | -0.0025 | -0.0041 | met |
+| bias start-up | bias | 1 us | | 0.33 us | 0.33 us | 0.32 us | met |
+| vocm settling with 2 pF (own row) | bias | 1 us | | 0.41 us | 0.48 us | 0.35 us | met |
+| phase dead time (own row) | drive | 3 ns | | 3.36 ns | 4.17 ns | 3.19 ns | met |
+| phase window (own row) | drive | 45 ns | | 45.74 ns | 45.04 ns | 45.72 ns | met |
+| switch gates while seq's rail is cut or rising (own row) | railup | 50 mV | | 2.0 mV | | | met |
+| sequencer testbench mismatches | logic | 0 | | 0 | | | met |
+| unknown outputs after reset | logic | 0 | | 0 | | | met |
+| model against transistors | model | 8 mV | | | | | open, no model yet |
+| routed seq: violations and slack | flow | 0 | | | | | open, no flow yet |
 
-The offset is 2.31 mV of mean with a sigma of 0.22 mV. The Sobel outputs at tt are +167.4 and -167.7 mV against +-177.8 mV, and the full-scale outputs at tt +372.8 and -373.4 mV against +-400 mV. In that run the testmode bench counted its bits with a comparison that was wrong (it gave 6 at ss_cold and ff_hot). The pass bits that it printed were read from both logs and are right in all six cases at each corner, and the count has since been replaced by a tested one, so the next run will give the count itself. The planted faults (a start-up device drawn onto vbn, a weight check against 10 instead of 9) both fail their rows.
+The Sobel outputs at tt are +176.50 and -176.69 mV against +-177.78 mV, and the full-scale outputs +396.76 and -396.98 mV against +-400 mV. The offset has a mean of 0.27 mV and a sigma of 0.12 mV. The active current is 30.3 uA for the analog blocks and drive with seq co-simulated, plus 6.3 uA for seq's cells run alone from the same pins. The three planted faults (a start-up device drawn onto vbn, a weight check against 10 instead of 9, the isolation of samp removed from drive) each fail their row.
+
+The block benches also ran at the crossings of supply, temperature and process (`make crossings`, outside CI, doc/crossings.md). Every block works there. The phase window of drive at ff with wcs passives, 44.29 ns against 45 ns, is the one row missed. It runs in CI as signoff/drive_crossings.toml and stands in signoff/pending with its best figure and three recorded sizings, because the dead time at ss with bcs passives takes the other side of the same trade. The fullscale bench run once at that crossing gave 4.43 mV.
 
 ## Use
 

@@ -235,24 +235,33 @@ The sequencer has no room to store the weights, so it reads w0 to w8 and test fr
 
 ## Performance
 
-Figures from one `signoff run signoff/julvex.toml` in a fresh clone of commit 20a277a (a CI run), on the schematic, with wire loads estimated. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+Figures from one run of .ci/run in a fresh clone of commit COMMIT, on the schematic, with wire loads estimated. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 
-| parameter | condition | min | typ (tt) | max | limit |
+| parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| Sobel output error | 400 mV step edges of both signs, three corners | | 10.3 mV | 13.0 mV | 40 mV |
-| output error, kernel set | six kernels at tt | | 27.2 mV | | 40 mV |
-| output error at full scale | +-400 mV, three corners | | 27.2 mV | 43.3 mV | 40 mV |
-| output offset | nine equal inputs, Sobel weights, 30 mismatch samples at tt | | mean 2.31 mV, sigma 0.22 mV | | abs(mean) + 3 sigma 15 mV |
-| wake-up time | en to output common mode within 10 mV | 1.18 us | 1.59 us | 1.59 us | 2 us |
-| active current | mean over one kernel | | 29.4 uA | | 60 uA |
-| power-down current | ff_hot, clock running | | | 1.50 uA | 1 uA |
-| amplifier gain | lowest over +-200 mV of swing | 27.4 (ff_hot) | 123 | 197 (ss_cold) | 40 min |
-| differential phase margin | transfer configuration | 88.2 deg | 88.2 deg | 88.9 deg | 60 deg min |
-| common-mode phase margin | transfer configuration | no crossing (ss_cold) | 107.6 deg | | 45 deg min |
-| bias start-up | from en and from a supply ramp, to 5 % | | 0.33 us | 0.33 us | 1 us |
-| vocm settling | to 10 mV with 2 pF | | 0.40 us | 0.46 us | 1 us (own row) |
+| Sobel output error | 400 mV step edges of both signs | 1.28 mV | 5.43 mV | 1.79 mV | 40 mV |
+| output error, kernel set | six kernels | 3.24 mV | | | 40 mV |
+| output error at full scale | +-400 mV | 3.24 mV | 3.29 mV | 4.52 mV | 40 mV (design target 10 mV) |
+| output offset | nine equal inputs, Sobel weights, 30 mismatch samples | mean 0.27 mV, sigma 0.12 mV | | | abs(mean) + 3 sigma 15 mV |
+| wake-up time | en to output common mode within 10 mV | 1.07 us | 1.27 us | 1.06 us | 2 us |
+| active current | mean over a Sobel kernel | 36.7 uA | | | 60 uA |
+| power-down current | clock running | | | 0.184 uA | 1 uA |
+| amplifier gain | lowest over +-200 mV of swing | 425 | 474 | 342 | 40 min |
+| differential phase margin | transfer configuration | 86.7 deg | 84.0 deg | 86.3 deg | 60 deg min |
+| common-mode phase margin | transfer configuration | 91.6 deg | 87.0 deg | 92.6 deg | 45 deg min |
+| bias start-up | from en and from a supply ramp, to 5 % | 0.33 us | 0.33 us | 0.32 us | 1 us |
+| vocm settling | to 10 mV with 2 pF | 0.41 us | 0.48 us | 0.35 us | 1 us (own row) |
+| test-mode errors | six cases | 0 | 0 | 0 | 0 |
 
-The full-scale error at ff_hot, the amplifier gain at ff_hot, the common-mode margin at ss_cold and the power-down current miss their limits in this first cut and stand open. The test-mode row also stands open: its tt run stops on an ngspice timestep failure in its fifth kernel. The pass bits of the ss_cold and ff_hot runs are right in all six cases.
+The negative Sobel edge at ss_cold reads -172.34 mV against -177.78 mV, the largest error of the table, while the negative full scale at the same corner reads -400.27 mV. The active current is 30.3 uA for the analog blocks and drive, with seq co-simulated, plus 6.3 uA for seq's kit cells run alone from the same pins, because seq's cells behind the header stop the whole-circuit transient while their rail rises (design notes, sequencer).
+
+The block benches at the crossings of supply, temperature and process are given in the crossings results. The phase window of drive falls to 44.29 ns at ff with wcs passives, where the fullscale bench gave 4.43 mV, and the amplifier's loop gain in the half at the low output stays below 100 at 85 C (90 at ff, 1.08 V and 93 at ff_hot).
+
+## Limits of use
+
+- The phase windows are 45 ns at a 10 MHz clock. A slower clock lengthens them, and a faster one is not characterised.
+- w0 to w8 and test must stay steady from start until valid rises.
+- The figures are schematic simulations. The drawn and extracted core has not been characterised yet.
 
 ## Blocks
 

@@ -70,6 +70,8 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Timestep too small while seq's rail rises.** With seq as kit cells, the rail-up bench stopped at tt with 'timestep too small' on node clk 3 ns after en rose, at reltol = 1e-3. It stopped the same way with a 1 Ohm clock source, 100 fF on clk, other clock edges, other gmin, rshunt, itl4, vntol and abstol, maxord = 2, KLU and reltol = 3e-4, and the node named moved to vdds when vdds was driven from a source. No circuit fault was found, so the stop follows the cells of seq while their rail moves. The rail-up deck sets reltol = 1e-4 itself, and its .option line comes after the configuration's. The tt run then completes in 267 s of CPU.
 
+**The same stop in the active bench.** The active bench ran seq as kit cells behind the header in the whole circuit, and stopped with 'timestep too small' on node vref: at 53 ns with en raised from the start, and at 128 ns with en at 100 ns, with trapezoidal or Gear integration, with maxord = 1, with a maximum step of 2, 1 or 0.5 ns (the last got to 1.42 us), and at reltol = 1e-4 (2.32 us). A 1 pF capacitor on vref left the time of the stop unchanged to six digits, so vref is only the first node that failed its test, not the cause. Running the cells beside the co-simulated macro on vdd worked but took over 15 minutes of CPU, because every timepoint of the analog blocks then evaluated 1,734 more MOS. The active bench now simulates the macro with seq co-simulated and then seq's cells alone on an ideal supply from the same pins (benches/seq_current.py), at the same corner, and adds the two currents (30.3 and 6.3 uA at tt). The header's own drop does not change the mean current.
+
 ## Whole circuit
 
 **Simulation time.** A whole-circuit run costs about 60 to 85 s of CPU for each microsecond simulated at tt with reltol = 1e-3 (the Sobel bench of 7.3 us took 617 s, the power-down bench with seq as 217 kit cells 85 s for 2.5 us), against the plan's 90 s a run. The operating point of the many latches cost about 20 s and often failed, so the benches start with uic from a 50 ns supply ramp. The budget is not met and the CI time follows from it.
