@@ -110,7 +110,7 @@ The first cut, simulated on the schematic at tt, ss_cold and ff_hot and once at 
    * - CR5
      - One CI run simulated about 269 us of the whole circuit at 60 to 85 s of CPU a microsecond. A run of CI in a fresh clone took 62 minutes on 8 cores and 372 CPU-minutes, and one testmode run reached signoff's 30-minute limit. drive held 280 of the 433 MOS.
      - serious
-     - drive of hand-drawn gates, one RC stage per clock edge, the sign of a packet on the amplifier side of the array, a wake-up count of 12 cycles and trapezoidal integration.
+     - drive of hand-drawn gates, one RC stage per clock edge, the sign of a packet on the amplifier side of the array, a wake-up count of 12 cycles, and trapezoidal integration at reltol = 5e-3, checked once against Gear at reltol = 1e-4 on the Sobel and offset outputs at tt.
      - CPU time of each bench and of the whole CI, recorded in the design notes
 
 Review of the amplifier rework
@@ -195,7 +195,7 @@ The drive and seq power-down rework was reviewed in the same way, by a reviewer 
    * - DV4
      - CR5 was not closed by drive alone. The single-kernel run was 115 to 133 s against 90 s, and the active bench with seq as cells rising from the cut rail at reltol = 1e-4 came to roughly 10 to 20 minutes of CPU.
      - serious
-     - The shorter wake-up count, trapezoidal integration, and the active bench with en high from its start.
+     - The shorter wake-up count and trapezoidal integration at reltol = 5e-3. En high from the start did not get the active bench through, so it runs the macro with seq co-simulated and then seq's cells alone from the same pins.
      - CPU time of each bench, recorded in the design notes
    * - DV5
      - CR4 had no working CI coverage. seq in d_cosim drives its outputs to vdd whatever its rail does, and the powerdown bench never raises en, so a missing isolation input passed every row.
