@@ -74,7 +74,27 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 ## Whole circuit
 
-**Simulation time.** A whole-circuit run costs about 60 to 85 s of CPU for each microsecond simulated at tt with reltol = 1e-3 (the Sobel bench of 7.3 us took 617 s, the power-down bench with seq as 217 kit cells 85 s for 2.5 us), against the plan's 90 s a run. The operating point of the many latches cost about 20 s and often failed, so the benches start with uic from a 50 ns supply ramp. The budget is not met and the CI time follows from it.
+**Simulation time.** The first cut cost about 60 to 85 s of CPU for each microsecond of the whole circuit at tt (the Sobel bench of 7.3 us took 617 s), and one run of CI in a fresh clone took 372 CPU-minutes. A single Sobel kernel with wake-up took 15,865 timepoints and 66,600 Newton iterations, and drive held 280 of the 433 MOS. Three changes brought the cost down: drive of 180 hand-drawn MOS with the sign on the amplifier side of the array (the same kernel in 32,788 iterations), a wake-up count of 12 cycles with the first kernel at 1.65 us, and trapezoidal integration at reltol = 5e-3 (15,714 iterations, checked against Gear at reltol = 1e-4: Sobel kernel 176.50 against 176.63 mV, nominal offset 0.274 against 0.270 mV). A maximum step of 1 ns, slower clock edges (1 ns) and slower sequencer edges (400 ps) did not help: they cost 10 % more iterations or saved 1 %. The drive bench keeps reltol = 1e-3 for its edge times, and the rail-up bench reltol = 1e-4.
+
+CPU time of each bench at tt (user and sys of `signoff sim signoff/julvex.toml BENCH --corner tt --samples 0`, four runs at a time on this machine):
+
+| bench | simulated | CPU |
+|---|---|---|
+| sobel | wake-up and 2 kernels (6.8 us) | 88 s |
+| offset | one sample, wake-up and a kernel | 48 s |
+| wakeup | 3.5 us, no kernel | 36 s |
+| powerdown | seq's cells behind the cut rail | 74 s |
+| active | macro, then seq's cells alone | 337 s |
+| testmode | 6 kernels (17.2 us) | 253 s |
+| kernels | 6 kernels (17.2 us) | 249 s |
+| fullscale | 2 kernels | 110 s |
+| railup | drive and seq's cells at reltol = 1e-4 | 261 s |
+| amp | | 12 s |
+| bias | | 5 s |
+| drive | | 16 s |
+| logic | Icarus benches | 4 s |
+
+`make run`, one Sobel kernel with wake-up, takes about a minute. The offset row runs 30 samples and is the largest part of CI.
 
 **Timestep too small on vth.** The testmode bench stopped at 12.92 us of its tt run with 'timestep too small' (step 6.25e-21 s) on node vth, and the stop repeated exactly in a second run. vth is the threshold pin, fed from the bench through 1 kOhm, and carried only about 7 fF of its own: the comparator's sampling switches and 5 fF of wire. Every other node before it in the node list converged, so Newton failed on vth itself while the rest of the macro was quiet (the stop fell on the first phase tap's ramp, with ap 0.84 uV from vth). A charge error of a fraction of a femtocoulomb on a node that small is already more than the convergence tolerance, and the comparator's 41 fF sampling capacitor is switched straight onto it in every kernel. The fix is in the comparator: vth carries 200 fF of cap_cmim at its input, which also keeps the sampling kickback off the threshold line of the user. The same tt run then completed with all six pass bits right (errors = 0). Of the two trapezoidal runs of the first cut that stopped, the offset sample stopped at 4.12 us, the moment valid rises and the comparator's input capacitors move from vth to the outputs. Its node was not recorded.
 
