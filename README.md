@@ -21,7 +21,7 @@ The core (amp, cmfb and array) is the unit to be drawn and extracted. The datash
 
 ## Results
 
-All figures below come from one run of .ci/run in a fresh clone of commit COMMIT with an empty HOME, which runs `signoff run` on every configuration in signoff/. All are schematic simulations, with wire loads estimated, because no layout is drawn yet. Each is the worst value of its bench at that corner. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). A design target is the project's own, tighter aim, and is not a row.
+All figures below come from one run of .ci/run in a fresh clone of commit d43e5da with an empty HOME, which runs `signoff run` on every configuration in signoff/. All are schematic simulations, with wire loads estimated, because no layout is drawn yet. Each is the worst value of its bench at that corner. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). A design target is the project's own, tighter aim, and is not a row.
 
 | row | bench | limit | design target | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -48,6 +48,8 @@ All figures below come from one run of .ci/run in a fresh clone of commit COMMIT
 | routed seq: violations and slack | flow | 0 | | | | | open, no flow yet |
 
 The Sobel outputs at tt are +176.50 and -176.69 mV against +-177.78 mV, and the full-scale outputs +396.76 and -396.98 mV against +-400 mV. The offset has a mean of 0.27 mV and a sigma of 0.12 mV. The active current is 30.3 uA for the analog blocks and drive with seq co-simulated, plus 6.3 uA for seq's cells run alone from the same pins. The three planted faults (a start-up device drawn onto vbn, a weight check against 10 instead of 9, the isolation of samp removed from drive) each fail their row.
+
+That run of .ci/run took 19 minutes of wall time on this machine's 8 cores and 88 CPU-minutes (user and sys), within the 120 CPU-minutes that keep CI near an hour on two cores. One Sobel kernel with wake-up (`make run`) takes about a minute of CPU, and the CPU time of every bench is in the design notes.
 
 The block benches also ran at the crossings of supply, temperature and process (`make crossings`, outside CI, doc/crossings.md). Every block works there. The phase window of drive at ff with wcs passives, 44.29 ns against 45 ns, is the one row missed. It runs in CI as signoff/drive_crossings.toml and stands in signoff/pending with its best figure and three recorded sizings, because the dead time at ss with bcs passives takes the other side of the same trade. The fullscale bench run once at that crossing gave 4.43 mV.
 

@@ -25,6 +25,6 @@ The specification's corners pair slow transistors with cold, low-supply and wcs 
 | drive_dead_time (ns) | drive | at least 3 | 3.617 | 3.833 | 3.578 | 3.142 | 3.727 | 3.304 | 3.008 | 4.072 |
 | drive_phase_window (ns) | drive | at least 45 | 45.41 | 45.05 | 45.66 | 46.17 | 45.09 | 45.60 | 45.76 | 44.29 |
 
-Every block works at every crossing. The one row missed is the phase window of drive at ff with wcs passives, 44.29 ns against 45 ns. The phase stage is an rppd into a cap_cmim, read by a gate that trips near vdd - |Vtp|, so its delay follows the passives while the reader follows the transistors. At ff with wcs passives both lengthen the stage, which shortens the windows, and at ss with bcs passives both shorten it, which shortens the dead time (3.008 ns there). The two limits cannot both be met at these two crossings with one rppd length (design notes, drive). The case runs in CI as signoff/drive_crossings.toml and stands in signoff/pending with its best figure.
+Every block works at every crossing. The one row missed is the phase window of drive at ff with wcs passives, 44.29 ns against 45 ns. The phase stage is an rppd into a cap_cmim, read by a gate that trips near vdd - |Vtp|, so its delay follows the passives while the reader follows the transistors. At ff with wcs passives both lengthen the stage, which shortens the windows, and at ss with bcs passives both shorten it, which shortens the dead time (3.008 ns there). The two limits cannot both be met at these two crossings with one rppd length (design notes, drive). The case runs in CI as signoff/drive_crossings.toml and stands in signoff/pending with its best figure. The fullscale bench, run once at ff with wcs passives outside CI (`signoff sim` with that corner added), gave 4.43 mV against 4.52 mV at ff_hot, so the shorter window costs no measurable settling.
 
 The amplifier's differential loop gain in the half at the low output stays below the 100 that the review of the first cut asked for at 85 C: 90 at ff_hot_low and 93 at ff_hot, from the operating-point runs given in the amplifier section of the design notes, not from this run. The gain row holds with a wide margin, and the design notes give the cause.

@@ -235,7 +235,7 @@ The sequencer has no room to store the weights, so it reads w0 to w8 and test fr
 
 ## Performance
 
-Figures from one run of .ci/run in a fresh clone of commit COMMIT, on the schematic, with wire loads estimated. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+Figures from one run of .ci/run in a fresh clone of commit d43e5da, on the schematic, with wire loads estimated. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|

@@ -60,7 +60,7 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **The clock gate was split by synthesis.** ABC turned the AND of the latch-and-AND clock gate into duplicated NAND gates. seq.sv instantiates sg13g2_dllrq_1 and sg13g2_and2_1 by name for synthesis.
 
-**Glitches at the end of a kernel.** The decoded az, clr, hold and valid could glitch when the run, done and count bits changed together, and an az glitch would erase the held result. These outputs are now flip-flops loaded with their next-cycle value, which uses exactly 16 flip-flops.
+**Glitches at the end of a kernel.** The decoded az, clr, hold and valid could glitch when the run, done and count bits changed together, and an az glitch would erase the held result. These outputs are now flip-flops loaded with their next-cycle value. seq now holds 17 flip-flops and 228 cells (1,786 MOS): the sign of a packet is registered as xp_b and xn_b on the falling edge, and pre is gone. The limit of 16 came from leakage, which the header of seq's rail now removes.
 
 **Clock current in power-down.** Clock pins toggling in power-down drew 0.54 uA at tt. The clock inside seq is held high while en is low, and seq then draws 0.026 uA at tt.
 
@@ -70,7 +70,7 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Timestep too small while seq's rail rises.** With seq as kit cells, the rail-up bench stopped at tt with 'timestep too small' on node clk 3 ns after en rose, at reltol = 1e-3. It stopped the same way with a 1 Ohm clock source, 100 fF on clk, other clock edges, other gmin, rshunt, itl4, vntol and abstol, maxord = 2, KLU and reltol = 3e-4, and the node named moved to vdds when vdds was driven from a source. No circuit fault was found, so the stop follows the cells of seq while their rail moves. The rail-up deck sets reltol = 1e-4 itself, and its .option line comes after the configuration's. The tt run then completes in 267 s of CPU.
 
-**The same stop in the active bench.** The active bench ran seq as kit cells behind the header in the whole circuit, and stopped with 'timestep too small' on node vref: at 53 ns with en raised from the start, and at 128 ns with en at 100 ns, with trapezoidal or Gear integration, with maxord = 1, with a maximum step of 2, 1 or 0.5 ns (the last got to 1.42 us), and at reltol = 1e-4 (2.32 us). A 1 pF capacitor on vref left the time of the stop unchanged to six digits, so vref is only the first node that failed its test, not the cause. Running the cells beside the co-simulated macro on vdd worked but took over 15 minutes of CPU, because every timepoint of the analog blocks then evaluated 1,734 more MOS. The active bench now simulates the macro with seq co-simulated and then seq's cells alone on an ideal supply from the same pins (benches/seq_current.py), at the same corner, and adds the two currents (30.3 and 6.3 uA at tt). The header's own drop does not change the mean current.
+**The same stop in the active bench.** The active bench ran seq as kit cells behind the header in the whole circuit, and stopped with 'timestep too small' on node vref: at 53 ns with en raised from the start, and at 128 ns with en at 100 ns, with trapezoidal or Gear integration, with maxord = 1, with a maximum step of 2, 1 or 0.5 ns (the last got to 1.42 us), and at reltol = 1e-4 (2.32 us). A 1 pF capacitor on vref left the time of the stop unchanged to six digits, so vref is only the first node that failed its test, not the cause. Running the cells beside the co-simulated macro on vdd worked but took over 15 minutes of CPU, because every timepoint of the analog blocks then evaluated 1,786 more MOS. The active bench now simulates the macro with seq co-simulated and then seq's cells alone on an ideal supply from the same pins (benches/seq_current.py), at the same corner, and adds the two currents (30.3 and 6.3 uA at tt). The header's own drop does not change the mean current.
 
 ## Whole circuit
 
