@@ -74,6 +74,6 @@ The project needs ngspice 45 with XSPICE and the Icarus d_cosim bridge, xschem, 
 | rtl/ | seq.sv, the phase sequencer |
 | benches/ | ngspice decks, one a bench, and the shared stimulus |
 | flow/ | the Yosys script that maps seq to kit cells |
-| signoff/ | the configuration, the copied limits (julvex and core) and the pending list |
+| signoff/ | the configurations (julvex, and drive_crossings for the drive bench at one crossing), the copied limits (julvex and core) and the pending list |
 | tests/ | pytest tests of the measurement code, the logic testbenches, cases and planted faults |
 | doc/ | datasheet, design review, design notes, results at the crossings |

@@ -170,12 +170,12 @@ The drive bench (benches/drive.sp) runs drive on the array with the gate loads o
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| dead time | 3 ns | 3.35 ns | 4.05 ns | 3.21 ns |
-| phase window | 45 ns | 45.87 ns | 45.10 ns | 45.85 ns |
-| bottom-plate lag | | 0.049 ns | 0.099 ns | 0.029 ns |
-| supply current, a packet every cycle | | 10.0 uA | 8.3 uA | 13.6 uA |
+| dead time | 3 ns | 3.36 ns | 4.17 ns | 3.19 ns |
+| phase window | 45 ns | 45.74 ns | 45.04 ns | 45.72 ns |
+| bottom-plate lag | | 0.045 ns | 0.075 ns | 0.026 ns |
+| supply current, a packet every cycle | | 10.4 uA | 8.6 uA | 14.2 uA |
 
-Each column is one run of `signoff sim signoff/julvex.toml drive --corner CORNER` on the schematic, about 16 s of CPU each. The crossings of the passives against the transistors were not run.
+The figures come from the drive bench in the CI run of commit d43e5da, on the schematic, about 16 s of CPU a corner. The drive bench at the crossings is given in the crossings results, where the window falls to 44.29 ns at ff with wcs passives.
 
 ### Rail-up
 
@@ -183,20 +183,20 @@ The rail-up bench (benches/railup.sp) runs drive with seq as kit cells from the 
 
 | figure | tt |
 |---|---|
-| switch gate towards its wrong state (railup_isolation, at most 50 mV) | 3.04 mV |
+| switch gate towards its wrong state (railup_isolation, at most 50 mV) | 2.0 mV |
 | hold falls after arm | 9.47 clock cycles |
 | arm after en | 40.6 ns |
 | vdds when arm rises | 0.774 V |
 
-`signoff sim signoff/julvex.toml railup --corner tt`, 267 s of CPU. The row is held at tt only.
+From the rail-up bench in the CI run of commit d43e5da, on the schematic, 261 s of CPU. The row is held at tt only, because seq's cells on a moving rail need reltol = 1e-4.
 
 ### Power-down of drive
 
 | figure | tt |
 |---|---|
-| whole circuit in power-down, clock running, seq as kit cells behind the header | 0.0127 uA |
+| whole circuit in power-down, clock running, seq as kit cells behind the header | 0.0156 uA |
 
-`signoff sim signoff/julvex.toml powerdown --corner tt`, 74 s of CPU. The figure that the specification holds is at ff_hot.
+`signoff sim signoff/julvex.toml powerdown --corner tt`, 74 s of CPU. At ff_hot, the corner that the specification holds, the CI run of commit d43e5da gives 0.184 uA.
 
 ## Power-down and wake-up
 
