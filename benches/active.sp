@@ -2,10 +2,7 @@ Julvex mean supply current over one kernel, analog blocks
 .include benches/harness.inc
 .include spice/seq_cosim.spice
 
-* one Sobel kernel, bottom row 400 mV above vref; benches/seq_current.sp runs the same pins
-.param nk=1
-.param wt0_0=-1 wt1_0=-2 wt2_0=-1 wt6_0=1 wt7_0=2 wt8_0=1
-.param dv6_0=0.4 dv7_0=0.4 dv8_0=0.4
+.include benches/active_kernel.inc
 
 * seq is co-simulated here and draws nothing; its cells run alone afterwards
 * (benches/seq_current.py), because behind drive's header they stop this transient

@@ -3,9 +3,7 @@
 .include $ROOT/build/seq/seq_cells.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param nk=1
-.param wt0_0=-1 wt1_0=-2 wt2_0=-1 wt6_0=1 wt7_0=2 wt8_0=1
-.param dv6_0=0.4 dv7_0=0.4 dv8_0=0.4
+.include $ROOT/benches/active_kernel.inc
 
 xcells vdd vss clk en start test
 + w0_2 w0_1 w0_0 w1_2 w1_1 w1_0 w2_2 w2_1 w2_0 w3_2 w3_1 w3_0 w4_2 w4_1 w4_0 w5_2 w5_1 w5_0 w6_2 w6_1 w6_0 w7_2 w7_1 w7_0 w8_2 w8_1 w8_0
