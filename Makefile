@@ -9,11 +9,15 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQ := build/seq/seq.spice build/seq/seq_cells.spice build/seq/seq.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists schematics seq symbols harness run crossings check clean
+.PHONY: all netlists schematics seq symbols harness phases layout run crossings check clean
 
-all: netlists seq
+all: netlists seq layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/core.spice
+
+# the drawn core's schematic: its three blocks and the level above them
+build/xschem/core.spice: build/xschem/amp.spice build/xschem/cmfb.spice build/xschem/array.spice spice/core.spice
+	cat $^ > $@
 
 # xschem comments out the top .subckt and its continuation lines
 build/xschem/%.spice: xschem/%.sch | build/xschem $(HOME)/.xschem
@@ -28,7 +32,7 @@ GENERATED := drive array
 schematics:
 	for cell in $(GENERATED); do $(PYTHON) xschem/gen/$$cell.py xschem/$$cell.sch || exit 1; done
 
-build/xschem build/seq:
+build/xschem build/seq build/layout:
 	mkdir -p $@
 
 seq: $(SEQ)
@@ -60,6 +64,23 @@ symbols: | $(HOME)/.xschem
 harness:
 	$(PYTHON) benches/make_harness.py pins > benches/pins.inc
 	$(PYTHON) benches/make_harness.py > benches/harness.inc
+
+phases:
+	$(PYTHON) benches/make_core_phases.py > benches/core_phases.inc
+
+# the core, drawn by one Magic script; Magic writes rppd without its EXTBlock marker, which the
+# second step adds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: $(wildcard layout/*.tcl) layout/extblock.py | build/layout
+	rm -f build/layout/*.gds
+	for cell in core amp cmfb array; do \
+	  (cd build/layout && CELL=$$cell $(MAGIC) $(CURDIR)/layout/core.tcl > $$cell.log 2>&1 < /dev/null); \
+	  if grep '^Error' build/layout/$$cell.log || [ ! -s build/layout/$$cell.gds ]; then exit 1; fi; \
+	done
+	for cell in core amp; do $(PYTHON) layout/extblock.py build/layout/$$cell.gds || exit 1; done
 
 # one kernel of the Sobel bench, the positive edge
 run: all

@@ -1,4 +1,4 @@
-.subckt core vdd vss vref vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vin8 outp outn vocm vbp vbn
+.subckt core vdd vss vref vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vin8 outp outn vocm vbp
 + p1 p1_b p2 p2_b hold az1 az1_b az2 az2_b
 + pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8
 + pa0_b pa1_b pa2_b pa3_b pa4_b pa5_b pa6_b pa7_b pa8_b

@@ -23,7 +23,6 @@ T {mss 2.4u/2u: twice mbd, about 2 uA} 760 -520 0 0 0.2 0.2 {}
 T {minimum switches: low charge injection} -200 420 0 0 0.2 0.2 {}
 T {the nmos gates follow vgn and the summing nodes sit at vss whenever hold is high,} -200 440 0 0 0.2 0.2 {}
 T {because az1 and az2 stay high with hold} -200 460 0 0 0.2 0.2 {}
-T {estimated wire loads} 800 420 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=vbp}
@@ -217,66 +216,3 @@ C {devices/lab_pin.sym} 260 690 0 1 {name=l139 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 220 720 0 0 {name=l140 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 260 750 0 1 {name=l141 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 260 720 0 1 {name=l142 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 500 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 800 470 0 1 {name=l143 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 800 530 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 880 500 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 880 470 0 1 {name=l145 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 880 530 0 1 {name=l146 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 500 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 960 470 0 1 {name=l147 sig_type=std_logic lab=pgate_p}
-C {devices/lab_pin.sym} 960 530 0 1 {name=l148 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 500 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1040 470 0 1 {name=l149 sig_type=std_logic lab=pgate_n}
-C {devices/lab_pin.sym} 1040 530 0 1 {name=l150 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1120 500 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1120 470 0 1 {name=l151 sig_type=std_logic lab=ngate_p}
-C {devices/lab_pin.sym} 1120 530 0 1 {name=l152 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 500 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 470 0 1 {name=l153 sig_type=std_logic lab=ngate_n}
-C {devices/lab_pin.sym} 1200 530 0 1 {name=l154 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 500 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1280 470 0 1 {name=l155 sig_type=std_logic lab=sump}
-C {devices/lab_pin.sym} 1280 530 0 1 {name=l156 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1360 500 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1360 470 0 1 {name=l157 sig_type=std_logic lab=sumn}
-C {devices/lab_pin.sym} 1360 530 0 1 {name=l158 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1440 500 0 0 {name=CW9 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1440 470 0 1 {name=l159 sig_type=std_logic lab=ptail}
-C {devices/lab_pin.sym} 1440 530 0 1 {name=l160 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1520 500 0 0 {name=CW10 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1520 470 0 1 {name=l161 sig_type=std_logic lab=ntail}
-C {devices/lab_pin.sym} 1520 530 0 1 {name=l162 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 500 0 0 {name=CW11 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 470 0 1 {name=l163 sig_type=std_logic lab=vgn}
-C {devices/lab_pin.sym} 1600 530 0 1 {name=l164 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 620 0 0 {name=CW12 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 590 0 1 {name=l165 sig_type=std_logic lab=vbf}
-C {devices/lab_pin.sym} 800 650 0 1 {name=l166 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 880 620 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 880 590 0 1 {name=l167 sig_type=std_logic lab=pswitch}
-C {devices/lab_pin.sym} 880 650 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 620 0 0 {name=CW14 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 960 590 0 1 {name=l169 sig_type=std_logic lab=pmid_p}
-C {devices/lab_pin.sym} 960 650 0 1 {name=l170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 620 0 0 {name=CW15 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1040 590 0 1 {name=l171 sig_type=std_logic lab=pmid_n}
-C {devices/lab_pin.sym} 1040 650 0 1 {name=l172 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1120 620 0 0 {name=CW16 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1120 590 0 1 {name=l173 sig_type=std_logic lab=nmid_p}
-C {devices/lab_pin.sym} 1120 650 0 1 {name=l174 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 620 0 0 {name=CW17 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 590 0 1 {name=l175 sig_type=std_logic lab=nmid_n}
-C {devices/lab_pin.sym} 1200 650 0 1 {name=l176 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 620 0 0 {name=CW18 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1280 590 0 1 {name=l177 sig_type=std_logic lab=rep_top}
-C {devices/lab_pin.sym} 1280 650 0 1 {name=l178 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1360 620 0 0 {name=CW19 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1360 590 0 1 {name=l179 sig_type=std_logic lab=rep_gate}
-C {devices/lab_pin.sym} 1360 650 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1440 620 0 0 {name=CW20 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1440 590 0 1 {name=l181 sig_type=std_logic lab=rep_mid}
-C {devices/lab_pin.sym} 1440 650 0 1 {name=l182 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1520 620 0 0 {name=CW21 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1520 590 0 1 {name=l183 sig_type=std_logic lab=rep_tail}
-C {devices/lab_pin.sym} 1520 650 0 1 {name=l184 sig_type=std_logic lab=vss}

@@ -10,7 +10,6 @@ T {sense gates 2u/0.13u: 41 kohm at vocm at ss_cold (the 0.5u pair is 300 kohm t
 T {refresh: cr across vocm and vbf on p1, onto the sense plates and vcmfb on p2} 0 500 0 0 0.2 0.2 {}
 T {transmission gates on the vocm and sense side, nmos on the vbf side} 0 520 0 0 0.2 0.2 {}
 T {foot gate held at vbf in autozero and while hold is high} 800 500 0 0 0.2 0.2 {}
-T {estimated wire loads} 1000 -120 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=outp}
@@ -137,21 +136,3 @@ C {devices/lab_pin.sym} 820 740 0 1 {name=l85 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 780 770 0 0 {name=l86 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 820 800 0 1 {name=l87 sig_type=std_logic lab=vbf}
 C {devices/lab_pin.sym} 820 770 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -30 0 1 {name=l89 sig_type=std_logic lab=vcmfb}
-C {devices/lab_pin.sym} 1000 30 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1080 0 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1080 -30 0 1 {name=l91 sig_type=std_logic lab=rbot}
-C {devices/lab_pin.sym} 1080 30 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1160 0 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1160 -30 0 1 {name=l93 sig_type=std_logic lab=rtop_p}
-C {devices/lab_pin.sym} 1160 30 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1240 0 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1240 -30 0 1 {name=l95 sig_type=std_logic lab=rtop_n}
-C {devices/lab_pin.sym} 1240 30 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1320 0 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -30 0 1 {name=l97 sig_type=std_logic lab=sense_p}
-C {devices/lab_pin.sym} 1320 30 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 -30 0 1 {name=l99 sig_type=std_logic lab=sense_n}
-C {devices/lab_pin.sym} 1400 30 0 1 {name=l100 sig_type=std_logic lab=vss}

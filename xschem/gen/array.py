@@ -16,7 +16,6 @@ NOTES = {
     "side": "amplifier-side switches see vss, so nmos with full drive; 1u/0.13u keeps\ninjection small at about 1 kohm. bt takes a positive packet straight, bx crossed",
     "out": "cout output-plate switches sit in the feedback loop:\nwide and short so 0.9 pf sees well under 1 ns",
     "vocm": "vocm gates three times the first size: cout resets within\n200 ns of autozero near mid-supply at ss_cold",
-    "wire": "estimated wire loads",
 }
 
 
@@ -69,9 +68,6 @@ def devices():
     d.mos("MNVN", "n", "vocm", "az2", "con", 6, ng=3)
     d.mos("MPVN", "p", "con", "az2_b", "vocm", 12, ng=3)
 
-    d.group = "wire"
-    for net, femto in [("ia", 15), ("ib", 15), ("sump", 5), ("sumn", 5), ("cop", 5), ("con", 5), ("xa", 3), ("xb", 3)]:
-        d.wire(f"CW{net.upper()}", net, femto)
     return d
 
 
