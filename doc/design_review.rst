@@ -100,8 +100,8 @@ The first cut, simulated on the schematic at tt, ss_cold and ff_hot and once at 
    * - CR3
      - Once drawn, the gates gp and gn are the sensitive nodes: each fF from a gate to its own output costs 0.32 % of gain, a control edge couples about 3 mV per fF into a floating gate, and extracted devices lose 9 nm of overlap length.
      - moderate
-     - The overlap dummies are devices of the same type, so extraction moves them with the top devices. The routing of the gates is a layout item of the drawn core.
-     - core_sobel_error on the extracted core, which stays pending until the core is drawn
+     - The overlap dummies are devices of the same type, so extraction moves them with the top devices. The two halves of the amplifier are drawn by one procedure and mirrored, control lines and the autozero switch terminals stay off the gate straps (0.09 fF or less from any gate to az1, az1_b, az2 or hold), and a Metal2 stub of the opposite output beside each gate strap matches the extracted wiring coupling to the own output within 0.004 fF (design notes, layout).
+     - core_sobel_error (core bench on the extracted core) at every corner; every row of the macro on the extracted core, sum_ratio on the extracted amp
    * - CR4
      - A header that cuts seq's rail also drops hold, az, clr and samp, lets the clock run drive's phase taps, leaves seq's outputs at mid-rail while the rail decays, and can let the en synchroniser power up set.
      - serious

@@ -1,5 +1,9 @@
 proc amp_axis {} { return 29.0 }
 
+# x of the az1 riser at the block edge. The TopMetal1 plates of the gate
+# capacitors couple into control lines up to 8 um away, so keep it far from them.
+proc amp_az1x {} { return 1.15 }
+
 # snap to the 5 nm grid
 proc amp_g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 
@@ -108,39 +112,47 @@ proc amp_topplate {s xv yc yplate} {
     amp_via $s v3 $xv $yc
 }
 
-# autozero switch pair (NMOS below, PMOS above) with the out terminal on the
-# left pad and the gate terminal on the right pad, both at height ym
-proc amp_swpair {s nn np xs ym} {
+# autozero switch pair (NMOS below, PMOS above) of width w with the out terminal
+# on the left pad and the gate terminal on the right pad, both at height ym.
+# Returns the heights of the NMOS and PMOS gate pads.
+proc amp_swpair {s nn np xs ym w} {
     set ys [expr {$ym + 0.01}]
-    set yn [expr {$ys - 1.0}]
-    amp_mos $s $np sg13_lv_pmos $xs $ys 0.3 0.13 1 t
-    amp_mos $s $nn sg13_lv_nmos [expr {$xs + 0.31}] $yn 0.3 0.13 1 b
+    set yn [expr {$ys - 0.7 - $w}]
+    set top [expr {$ys + $w + 0.24}]
+    amp_mos $s $np sg13_lv_pmos $xs $ys $w 0.13 1 t
+    amp_mos $s $nn sg13_lv_nmos [expr {$xs + 0.31}] $yn $w 0.13 1 b
+
     # strip columns and pads
-    amp_rect $s m1 [expr {$xs + 0.33}] [expr {$yn + 0.44}] [expr {$xs + 0.59}] [expr {$ys + 0.54}]
-    amp_rect $s m1 [expr {$xs + 0.84}] [expr {$yn + 0.44}] [expr {$xs + 1.10}] [expr {$ys + 0.54}]
+    amp_rect $s m1 [expr {$xs + 0.33}] [expr {$yn + 0.44}] [expr {$xs + 0.59}] $top
+    amp_rect $s m1 [expr {$xs + 0.84}] [expr {$yn + 0.44}] [expr {$xs + 1.10}] $top
     amp_rect $s m1 [expr {$xs - 0.24}] [expr {$ym - 0.15}] [expr {$xs + 0.59}] [expr {$ym + 0.15}]
     amp_rect $s m1 [expr {$xs + 0.84}] [expr {$ym - 0.15}] [expr {$xs + 1.67}] [expr {$ym + 0.15}]
     amp_via $s v1 [expr {$xs - 0.09}] $ym
     amp_via $s v1 [expr {$xs + 1.52}] $ym
+
     # gate pads: PMOS above, NMOS below
-    amp_gatevia $s [expr {$xs + 0.715}] [expr {$ys + 0.75}] [expr {$ys + 0.91}] [expr {$ys + 1.23}]
-    amp_gatevia $s [expr {$xs + 0.715}] [expr {$yn + 0.07}] [expr {$yn + 0.23}] [expr {$yn - 0.25}]
+    set yp [expr {$top + 0.69}]
+    set yq [expr {$yn - 0.25}]
+    amp_gatevia $s [expr {$xs + 0.715}] [expr {$top + 0.21}] [expr {$top + 0.37}] $yp
+    amp_gatevia $s [expr {$xs + 0.715}] [expr {$yn + 0.07}] [expr {$yn + 0.23}] $yq
+
     # PMOS switch well
-    amp_rect $s nwell $xs $ys [expr {$xs + 1.43}] [expr {$ys + 0.92}]
+    amp_rect $s nwell $xs $ys [expr {$xs + 1.43}] [expr {$top + 0.38}]
+    return [list $yq $yp]
 }
 
-# single NMOS switch, gate bar below (side b) or above (side t); pads left and
-# right at strip height, gate pad beyond the bar
-proc amp_swn {s name x y side} {
-    amp_mos $s $name sg13_lv_nmos $x $y 0.3 0.13 1 $side
+# single NMOS switch of width w, gate bar below (side b) or above (side t);
+# pads left and right at the strip end away from the bar, gate pad beyond the bar
+proc amp_swn {s name x y side {w 0.3}} {
+    amp_mos $s $name sg13_lv_nmos $x $y $w 0.13 1 $side
     if {$side eq "b"} {
-        set y1 [expr {$y + 0.44}]
+        set y1 [expr {$y + $w + 0.14}]
         set bar [list [expr {$y + 0.07}] [expr {$y + 0.23}]]
         set yg [expr {$y - 0.25}]
     } else {
         set y1 [expr {$y + 0.25}]
-        set bar [list [expr {$y + 0.62}] [expr {$y + 0.78}]]
-        set yg [expr {$y + 1.10}]
+        set bar [list [expr {$y + $w + 0.32}] [expr {$y + $w + 0.48}]]
+        set yg [expr {$y + $w + 0.80}]
     }
     set yc [expr {$y1 + 0.08}]
     amp_rect $s m1 [expr {$x - 0.55}] $y1 [expr {$x + 0.28}] [expr {$y1 + 0.16}]
@@ -148,6 +160,7 @@ proc amp_swn {s name x y side} {
     amp_via $s v1 [expr {$x - 0.40}] $yc
     amp_via $s v1 [expr {$x + 1.21}] $yc
     amp_gatevia $s [expr {$x + 0.405}] {*}$bar $yg
+    return $yg
 }
 
 # length (um) of the opposite-out stub beside each gate strap, which balances
@@ -155,7 +168,7 @@ proc amp_swn {s name x y side} {
 # from the strap extracts about 0.235 fF per um, and the riser and via add
 # 0.05 to 0.08 fF
 proc amp_stub {gate} {
-    return [dict get {pgate 3.70 ngate 6.00} $gate]
+    return [dict get {pgate 4.77 ngate 6.00} $gate]
 }
 
 # one half of the core, s = p for the left half that drives outp
@@ -210,7 +223,7 @@ proc amp_half {s} {
     amp_rect $s m2 6.85 39.59 [expr {6.85 + [amp_stub pgate]}] 39.89
 
     # autozero switches of the PMOS gate, well joined to MDP's
-    amp_swpair $s SA${u}N SA${u}P 3.50 $yg
+    lassign [amp_swpair $s SA${u}N SA${u}P 3.50 $yg 1.2] yaz yazb
     amp_rect $s nwell 3.50 39.24 8.46 40.16
     amp_rect $s nwell 5.50 38.80 8.46 39.30
 
@@ -253,7 +266,7 @@ proc amp_half {s} {
     amp_rect $s m2 [expr {26.65 - [amp_stub ngate]}] 24.09 26.65 24.39
 
     # vgn switch at the left end of the strap
-    amp_swn $s SG$u 3.00 23.30 b
+    set yazg [amp_swn $s SG$u 3.00 22.40 b 1.2]
     amp_rect $s m2 4.06 23.67 4.36 [expr {$yh + 0.15}]
 
     # out bus, own out below; the lines cross at the axis
@@ -273,17 +286,18 @@ proc amp_half {s} {
     amp_rect $s m3 3.26 31.15 3.56 $yg
 
     # az1 to both switch gates and up to the top channel
-    amp_rect $s m2 1.75 37.84 4.365 38.14
-    amp_via $s v2 1.90 37.99
-    amp_rect $s m2 1.75 22.90 3.555 23.20
-    amp_via $s v2 1.90 23.05
-    amp_rect $s m3 1.75 23.05 2.05 64.70
-    amp_via $s v3 1.90 64.70
+    set xa [amp_az1x]
+    amp_rect $s m2 [expr {$xa - 0.15}] [expr {$yaz - 0.15}] 4.365 [expr {$yaz + 0.15}]
+    amp_via $s v2 $xa $yaz
+    amp_rect $s m2 [expr {$xa - 0.15}] [expr {$yazg - 0.15}] 3.555 [expr {$yazg + 0.15}]
+    amp_via $s v2 $xa $yazg
+    amp_rect $s m3 [expr {$xa - 0.10}] $yazg [expr {$xa + 0.10}] 64.70
+    amp_via $s v3 $xa 64.70
 
     # az1_b to the PMOS switch gate and up to the top channel
-    amp_rect $s m2 2.30 40.32 4.365 40.62
-    amp_via $s v2 2.45 40.47
-    amp_rect $s m3 2.30 40.47 2.60 65.30
+    amp_rect $s m2 2.30 [expr {$yazb - 0.15}] 4.365 [expr {$yazb + 0.15}]
+    amp_via $s v2 2.45 $yazb
+    amp_rect $s m3 2.35 40.47 2.55 65.30
     amp_via $s v3 2.45 65.30
 
     # vgn from the switch down to the bottom channel
@@ -368,9 +382,11 @@ proc amp_corner {pinsvar} {
     amp_pin pins outp m2 0.0 30.90 1.0 31.40
     amp_pin pins outn m2 0.0 32.40 1.0 32.90
     amp_pin pins vdd m2 0.0 33.90 1.0 35.40
-    amp_rect p m2 0.0 37.84 1.90 38.14
+    amp_rect p m2 0.0 37.84 [amp_az1x] 38.14
+    amp_via p v2 [amp_az1x] 37.99
     amp_pin pins az1 m2 0.0 37.79 1.0 38.19
     amp_rect p m2 0.0 40.32 2.45 40.62
+    amp_via p v2 2.45 40.47
     amp_pin pins az1_b m2 0.0 40.27 1.0 40.67
 }
 
@@ -554,8 +570,11 @@ proc amp_bias {pinsvar} {
 
 # lines across the block in the top and bottom channels
 proc amp_channels {} {
-    amp_rect p m4 1.75 64.55 56.25 64.85
-    amp_rect p m4 2.30 65.15 55.70 65.45
+    # az1 and az1_b pass above the gate capacitors, so they are drawn at minimum
+    # width on the outer side of their tracks to keep the gate coupling low
+    set xa [amp_az1x]
+    amp_rect p m4 [expr {$xa - 0.15}] 64.65 [expr {2.0 * [amp_axis] - $xa + 0.15}] 64.85
+    amp_rect p m4 2.30 65.25 55.70 65.45
     amp_rect p m4 3.15 0.20 58.95 0.50
     amp_rect p m4 4.55 0.80 71.05 1.10
     amp_rect p m4 3.85 1.40 62.75 1.70

@@ -20,7 +20,7 @@ T {mrt and mrb copy mnt and mnb at half width, mrf copies the foot at a fifth} 7
 T {mrp, mbp and mrf large and the foot deep in triode: ntail moves 2.1 mV (1 sigma) with mismatch at ff, 85 C, 1.08 V} 760 -560 0 0 0.2 0.2 {}
 T {msf 5.6u/1.4u follower drives the 1.2 pF of the four nmos gate nodes; drain on pswitch, off in power-down} 760 -540 0 0 0.2 0.2 {}
 T {mss 2.4u/2u: twice mbd, about 2 uA} 760 -520 0 0 0.2 0.2 {}
-T {minimum switches: low charge injection} -200 420 0 0 0.2 0.2 {}
+T {gate autozero switches 1.2u, which settle within two cycles at ss_cold; summing-node and hold switches minimum, for low injection} -200 420 0 0 0.2 0.2 {}
 T {the nmos gates follow vgn and the summing nodes sit at vss whenever hold is high,} -200 440 0 0 0.2 0.2 {}
 T {because az1 and az2 stay high with hold} -200 460 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
@@ -166,32 +166,32 @@ C {devices/lab_pin.sym} 1420 -180 0 1 {name=l99 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 1380 -150 0 0 {name=l100 sig_type=std_logic lab=vbf}
 C {devices/lab_pin.sym} 1420 -120 0 1 {name=l101 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 -150 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 560 0 0 {name=SAPN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 560 0 0 {name=SAPN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 530 0 1 {name=l103 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -220 560 0 0 {name=l104 sig_type=std_logic lab=az1}
 C {devices/lab_pin.sym} -180 590 0 1 {name=l105 sig_type=std_logic lab=pgate_p}
 C {devices/lab_pin.sym} -180 560 0 1 {name=l106 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 560 0 0 {name=SAPP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 560 0 0 {name=SAPP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -40 530 0 1 {name=l107 sig_type=std_logic lab=pgate_p}
 C {devices/lab_pin.sym} -80 560 0 0 {name=l108 sig_type=std_logic lab=az1_b}
 C {devices/lab_pin.sym} -40 590 0 1 {name=l109 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -40 560 0 1 {name=l110 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 560 0 0 {name=SANN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 560 0 0 {name=SANN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 530 0 1 {name=l111 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 80 560 0 0 {name=l112 sig_type=std_logic lab=az1}
 C {devices/lab_pin.sym} 120 590 0 1 {name=l113 sig_type=std_logic lab=pgate_n}
 C {devices/lab_pin.sym} 120 560 0 1 {name=l114 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 560 0 0 {name=SANP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 560 0 0 {name=SANP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 260 530 0 1 {name=l115 sig_type=std_logic lab=pgate_n}
 C {devices/lab_pin.sym} 220 560 0 0 {name=l116 sig_type=std_logic lab=az1_b}
 C {devices/lab_pin.sym} 260 590 0 1 {name=l117 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 260 560 0 1 {name=l118 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 560 0 0 {name=SGP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 560 0 0 {name=SGP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 530 0 1 {name=l119 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 380 560 0 0 {name=l120 sig_type=std_logic lab=az1}
 C {devices/lab_pin.sym} 420 590 0 1 {name=l121 sig_type=std_logic lab=ngate_p}
 C {devices/lab_pin.sym} 420 560 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 560 0 0 {name=SGN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 560 0 0 {name=SGN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 560 530 0 1 {name=l123 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 520 560 0 0 {name=l124 sig_type=std_logic lab=az1}
 C {devices/lab_pin.sym} 560 590 0 1 {name=l125 sig_type=std_logic lab=ngate_n}

@@ -17,7 +17,7 @@ test, w0..w8   |   (SystemVerilog)  (phases,        Cin, Cout,    |
      +---------+--> ready, valid, err
 ```
 
-The core (amp, cmfb and array) is the unit to be drawn and extracted. The datasheet is in [doc/datasheet.md](doc/datasheet.md), the review of the plan in [doc/design_review.rst](doc/design_review.rst) and the design notes in [doc/notes.md](doc/notes.md).
+The core (amp, cmfb and array) is drawn in Magic by layout/core.tcl and every whole-circuit bench simulates its extraction. The datasheet is in [doc/datasheet.md](doc/datasheet.md), the review of the plan in [doc/design_review.rst](doc/design_review.rst) and the design notes in [doc/notes.md](doc/notes.md).
 
 ## Results
 
@@ -58,12 +58,13 @@ The block benches also ran at the crossings of supply, temperature and process (
     make run        # one Sobel kernel at tt: ideal and simulated outputs
     make check      # what CI runs: build, the project's tests, signoff run on every configuration, the pending list
     make crossings  # the block benches at the crossings of supply, temperature and process (outside CI)
+    make layout     # the drawn core, build/layout/core.gds, and its blocks alone
 
-`make` builds every netlist into build/: the xschem schematics (xschem/), the sequencer for Icarus under ngspice's d_cosim and, through Yosys, as a netlist of kit cells (flow/synth.tcl). `make schematics` regenerates the drive and array schematics from their device tables in xschem/gen, `make symbols` remakes the xschem symbols from the schematics, and `make harness` remakes the shared bench stimulus from benches/make_harness.py. The CI script is .ci/run, which runs `make check`.
+`make` builds every netlist into build/: the xschem schematics (xschem/), the sequencer for Icarus under ngspice's d_cosim and, through Yosys, as a netlist of kit cells (flow/synth.tcl). `make schematics` regenerates the drive and array schematics from their device tables in xschem/gen, `make symbols` remakes the xschem symbols from the schematics, `make harness` remakes the shared bench stimulus from benches/make_harness.py, and `make phases` the switch phases of the core bench from benches/make_core_phases.py. `make layout` runs layout/core.tcl in Magic with the kit's set-up, once for the core and once for each of amp, cmfb and array alone, and adds the EXTBlock marker that Magic leaves out of the rppd (layout/extblock.py). The CI script is .ci/run, which runs `make check`.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and the Icarus d_cosim bridge, xschem, Icarus Verilog 13, Yosys with read_slang, Python 3 with numpy, scipy, matplotlib and pytest, and the IHP SG13G2 kit under $PDK_ROOT. Sign-off is the `signoff` command installed on the machine (`signoff help`), which runs the benches of signoff/julvex.toml at every corner and holds each figure to the specification's rows in signoff/julvex.limits.toml. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
+The project needs ngspice 45 with XSPICE and the Icarus d_cosim bridge, xschem, Icarus Verilog 13, Yosys with read_slang, Magic 8.3 with the kit's set-up, Netgen and KLayout (which the sign-off uses for LVS and DRC), Python 3 with numpy, scipy, matplotlib, pytest and the klayout module, and the IHP SG13G2 kit under $PDK_ROOT. Sign-off is the `signoff` command installed on the machine (`signoff help`). It runs the benches of signoff/julvex.toml at every corner and holds each figure to the specification's rows in signoff/julvex.limits.toml, and for signoff/core.toml it also runs the kit's DRC, Magic's extraction with Netgen's LVS, and the core bench on the extracted core. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 ## Layout of the repository
 
@@ -71,9 +72,10 @@ The project needs ngspice 45 with XSPICE and the Icarus d_cosim bridge, xschem, 
 |---|---|
 | xschem/ | leaf schematics and symbols: bias, amp, cmfb, array, comparator, drive; xschem/gen holds the generators of drive and array |
 | spice/ | core.spice (amp, cmfb, array), julvex.spice (the macro), seq_cosim.spice (seq through d_cosim) |
+| layout/ | core.tcl, the Magic script of the core, with one file a block (amp.tcl, cmfb.tcl, array.tcl, common.tcl); the EXTBlock step, the coupling report and the plot script |
 | rtl/ | seq.sv, the phase sequencer |
 | benches/ | ngspice decks, one a bench, and the shared stimulus |
 | flow/ | the Yosys script that maps seq to kit cells |
-| signoff/ | the configurations (julvex, and drive_crossings for the drive bench at one crossing), the copied limits (julvex and core) and the pending list |
+| signoff/ | the configurations (julvex; core, the drawn core of kind analog; drive_crossings for the drive bench at one crossing), the copied limits (julvex and core) and the pending list |
 | tests/ | pytest tests of the measurement code, the logic testbenches, cases and planted faults |
 | doc/ | datasheet, design review, design notes, results at the crossings |

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix taken. Figures name the bench and corner that gave them. All come from schematic simulation.
+Each entry is a failure met while designing, with its cause and the fix taken. Figures name the bench and corner that gave them. They come from schematic simulation unless the entry names the extracted core.
 
 ## Amplifier
 
@@ -13,6 +13,8 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 **One shared gate per half gave neither headroom nor swing.** With one gate per half at the output's quiescent level, both top devices stay saturated only while the output is within about Vth_n + |Vth_p| of the gate, which is near 0.4 V at ff_hot, while the stack needs Vgs_n + |Vgs_p| plus the head and foot, which does not fit 1.08 V at ss_cold. The first cut showed both: at ss_cold the self-cascodes took 0.93 V at 5 uA, the foot was in triode and the common-mode loop had no unity crossing (gain 0.51), and at ff_hot the top NMOS left saturation at the low output, so the lowest gain was 27 (amp bench). vocm cannot mend both. Each half now has separate PMOS and NMOS gates, each with its own offset capacitor. The PMOS gate is autozeroed to the output, the NMOS gate to vgn from a replica of the foot and the NMOS self-cascode, the PMOS pairs sit on an rppd head, and vocm is vdd / 2. The lowest gain is now 282 to 475 over the corners and crossings (amp bench).
 
 **The gate-drain overlap bypassed the offset capacitor.** The inverter gate, not the summing node, is the virtual ground. The 14.3 fF of overlap of the 16 um top devices coupled each output onto its gate past Cc, so the summing node sat at -0.033 vod at tt and every packet lost about 5 % (full scale 372.8 mV against 400 mV, fullscale bench at tt). Each top device now has a dummy of the same type and half its width, with source and drain on the opposite output. It cancels the overlap at every corner and shrinks with it after extraction. The amp bench reads sum_ratio of -0.0023 to -0.0046 over the corners and crossings, against -0.0325 before, which leaves only the finite-gain term.
+
+**The gate autozero switches did not settle at ss_cold.** The negative Sobel edge read -172.34 mV at ss_cold on the schematic (sobel bench, 5.43 mV of error) and -164.95 mV on the first extracted core (core bench, 12.8 mV), while the positive edge and both full scales were close. The negative edge is the second kernel, so it starts two cycles of autozero after a kernel that left the outputs 174 mV apart. The 0.3u transmission gates from each output to its PMOS gate and the 0.3u NMOS switches from vgn conduct weakly at mid-rail at ss_cold, and at the end of the autozero the PMOS gates were still 8.1 mV apart and the outputs 52 mV (extracted core bench, ss_cold). Those six switches are now 1.2u. The outputs then agree within 0.3 mV at the end of the autozero, the negative edge reads -176.77 mV on the schematic (sobel bench, ss_cold) and the core bench on the extracted core 3.51 mV at ss_cold. The nominal offset at tt did not move (0.272 mV against 0.274 mV, offset bench on the schematic), because the added charge injection reaches both gates of a pair alike.
 
 **ntail followed mismatch several times over.** A replica foot a few thermal voltages below its saturation voltage moved its drain by about three times its own threshold error, and a 30-seed mismatch run of the autozero operating point gave ntail a sigma of 8.3 mV at ff, 85 C, 1.08 V, against the 19 mV that the top NMOS kept at the low output. The foot and its replica now run in deep triode with more overdrive, and the replica devices are larger. The same run over 60 seeds gives a sigma of 2.1 mV.
 
@@ -71,6 +73,32 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 **Timestep too small while seq's rail rises.** With seq as kit cells, the rail-up bench stopped at tt with 'timestep too small' on node clk 3 ns after en rose, at reltol = 1e-3. It stopped the same way with a 1 Ohm clock source, 100 fF on clk, other clock edges, other gmin, rshunt, itl4, vntol and abstol, maxord = 2, KLU and reltol = 3e-4, and the node named moved to vdds when vdds was driven from a source. No circuit fault was found, so the stop follows the cells of seq while their rail moves. The rail-up deck sets reltol = 1e-4 itself, and its .option line comes after the configuration's. The tt run then completes in 267 s of CPU.
 
 **The same stop in the active bench.** The active bench ran seq as kit cells behind the header in the whole circuit, and stopped with 'timestep too small' on node vref: at 53 ns with en raised from the start, and at 128 ns with en at 100 ns, with trapezoidal or Gear integration, with maxord = 1, with a maximum step of 2, 1 or 0.5 ns (the last got to 1.42 us), and at reltol = 1e-4 (2.32 us). A 1 pF capacitor on vref left the time of the stop unchanged to six digits, so vref is only the first node that failed its test, not the cause. Running the cells beside the co-simulated macro on vdd worked but took over 15 minutes of CPU, because every timepoint of the analog blocks then evaluated 1,786 more MOS. The active bench now simulates the macro with seq co-simulated and then seq's cells alone on an ideal supply from the same pins (benches/seq_current.py), at the same corner, and adds the two currents (30.3 and 6.3 uA at tt). The header's own drop does not change the mean current.
+
+## Layout
+
+The core is drawn by layout/core.tcl in Magic with the kit's device generators. The script sources one file a block (amp.tcl, cmfb.tcl, array.tcl, with the shared drawing procedures in common.tcl), places the array on the left and the CMFB and amplifier on the right, and routes every net that two blocks share through one channel between them, a Metal3 track a net with Metal2 stubs to the block pins. `make layout` writes build/layout/core.gds and, from separate runs of the same script, amp.gds, cmfb.gds and array.gds for the block benches of the macro.
+
+**Generator sizes.** The MOS generator's w is the width of one finger, so a 32u device of 8 fingers is drawn as w 4 nf 8. A 0.3 um device with the default gate via broke M1.b, M2.b and V1.b, so the small switches are drawn with viagate 0 and their own gate stub and via. The generator's strips on small devices and lone via pads fell under the 0.144 um2 minimum area of Metal2 to Metal4 (M2.d), and every such pad is now a 0.4 um square. Unused gate contacts were widened to the 0.09 um2 Metal1 minimum. PMOS cells abutted under one NWell put their pSD 0.26 um apart (0.31 um needed), so they are placed 0.1 um apart.
+
+**Contacts on multi-finger gate straps.** With conn_gates the Metal2 gate strap is a comb, and taps between finger pads left 35 nm notches (M2.b). Every tap is now centred on a finger pad. Via pads centred on a gate strap came 5 nm too close to the diffusion strips, and the via centre is moved 5 nm into the strap.
+
+**rppd.** Magic writes rppd without EXTBlock (111/0), and LVS then did not see the head resistor of the amplifier. layout/extblock.py adds one EXTBlock rectangle a resistor, the body and its heads grown by 0.18 um, after Magic has written the GDS. DRC passed without it.
+
+**A second GDS in one Magic session lost the rppd's pSD.** Writing amp.gds after core.gds in the same session gave an amp without pSD over the resistor, so the resistor was not extracted and the amp bench failed on a singular matrix. Each GDS is now written by its own run of the script (CELL=amp).
+
+**A Magic error left an old GDS.** A Tcl error in the script ends Magic without a non-zero exit code, and the first core.gds came from a run before the error. `make layout` now deletes the GDS first and fails on an error line or a missing file.
+
+**Ports on a piece of their own.** The first top level put the core's port labels in a row below the amplifier. vocm and az2_b had channel tracks that ended below that row, so their labels sat on separate pieces of Metal3. Standing alone, the array had passed LVS because its two vocm pieces carried the same label. Each port label now sits at the middle of its own track.
+
+**Couplings in the first array routing.** All top-plate tracks ran on Metal4 0.21 um apart, which gave 13.4 fF from sump to sumn and 11.8 fF from xa to sump (Magic's extraction). The tracks now run under the dummy rows with vss between them and the buses are separated by vss lines, giving 3.8 fF and 1.1 fF. An extra vss line balanced sump and sumn within 0.9 fF.
+
+**Couplings in the first amplifier routing.** Adjacent lines in the lower channel put 10.3 fF between hold and vcmfb and 2.0 fF between vgn and sumn, and az1 ran beside the drop of outp (1.8 fF). The lines were reordered and the drop moved under its switch pad (0.5 fF). A 2 um gap between the offset capacitors at the axis cut sump to sumn from 3.7 to 2.7 fF.
+
+**Gate coupling to the own output (CR3).** The overlap dummies match the top devices' overlap by construction, but the extracted wiring did not match: each PMOS gate saw 1.53 fF to its own output and 0.60 fF to the other, each NMOS gate 2.23 and 0.75 fF, most of it inside the top devices themselves. On the extracted amp this moved sum_ratio from -0.0052 to -0.0080 at ff_hot against the +-0.009 row, and the lowest gain from 299 to 240 (amp bench, ff_hot, the Cw lines of the extraction removed and kept in turn). A Metal2 stub of the opposite output now runs 0.21 um beside each gate strap, 3.70 um at the PMOS gate and 6.00 um at the NMOS gate, at about 0.235 fF/um in Magic's extraction. Own and opposite couplings now agree within 0.004 fF on all four gates, and the amp bench on the extracted amp reads sum_ratio -0.0041, -0.0038 and -0.0052 and a lowest gain of 348, 368 and 298 at tt, ss_cold and ff_hot. The stubs balance Magic's sidewall value. If that value is high for the process, they over-neutralise in the same proportion.
+
+**Gain lost in extraction.** The core bench at tt read +173.00 and -174.15 mV against +-177.78 mV on the first extracted core, 4.78 mV of error against 1.12 mV on the schematic. Rerunning that deck with groups of Cw lines removed from the extracted netlist gave: without any wiring capacitance +176.26 mV, without the gate-output couplings +174.08 mV, without the 11.2 fF from each summing node to its Cout bottom plates +175.12 mV, without the 1.06 fF from xa to ia +171.35 mV. The fringe between top and bottom plate of each unit (1.24 fF a Cout unit, 1.06 fF on the Cin units) therefore nearly cancels in the ratio, and the gate-output coupling was the largest term that the layout could remove. With the stubs the core bench reads 3.73 mV at tt.
+
+**Junction areas of extracted devices.** Magic gives a node's whole diffusion area and perimeter to one of its devices and as = 0 to the others. The kit's sg13_lv subcircuits compute their own junction estimate where as is zero, so the junctions of a node shared by several devices are counted once in Magic's total and again in the kit's estimate for the other devices. This is left as it is: it adds capacitance to driven nodes, which is pessimistic for settling, and the sign-off tool simulates the netlist that Magic writes.
 
 ## Whole circuit
 
