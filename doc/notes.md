@@ -14,7 +14,7 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **The gate-drain overlap bypassed the offset capacitor.** The inverter gate, not the summing node, is the virtual ground. The 14.3 fF of overlap of the 16 um top devices coupled each output onto its gate past Cc, so the summing node sat at -0.033 vod at tt and every packet lost about 5 % (full scale 372.8 mV against 400 mV, fullscale bench at tt). Each top device now has a dummy of the same type and half its width, with source and drain on the opposite output. It cancels the overlap at every corner and shrinks with it after extraction. The amp bench reads sum_ratio of -0.0023 to -0.0046 over the corners and crossings, against -0.0325 before, which leaves only the finite-gain term.
 
-**The gate autozero switches did not settle at ss_cold.** The negative Sobel edge read -172.34 mV at ss_cold on the schematic (sobel bench, 5.43 mV of error) and -164.95 mV on the first extracted core (core bench, 12.8 mV), while the positive edge and both full scales were close. The negative edge is the second kernel, so it starts two cycles of autozero after a kernel that left the outputs 174 mV apart. The 0.3u transmission gates from each output to its PMOS gate and the 0.3u NMOS switches from vgn conduct weakly at mid-rail at ss_cold, and at the end of the autozero the PMOS gates were still 8.1 mV apart and the outputs 52 mV (extracted core bench, ss_cold). Those six switches are now 1.2u. The outputs then agree within 0.3 mV at the end of the autozero, the negative edge reads -176.77 mV on the schematic (sobel bench, ss_cold) and the core bench on the extracted core 3.51 mV at ss_cold. The nominal offset at tt did not move (0.272 mV against 0.274 mV, offset bench on the schematic), because the added charge injection reaches both gates of a pair alike.
+**The gate autozero switches did not settle at ss_cold.** The negative Sobel edge read -172.34 mV at ss_cold on the schematic (sobel bench, 5.43 mV of error) and -164.95 mV on the first extracted core (core bench, 12.8 mV), while the positive edge and both full scales were close. The negative edge is the second kernel, so it starts two cycles of autozero after a kernel that left the outputs 174 mV apart. The 0.3u transmission gates from each output to its PMOS gate and the 0.3u NMOS switches from vgn conduct weakly at mid-rail at ss_cold, and at the end of the autozero the PMOS gates were still 8.1 mV apart and the outputs 52 mV (extracted core bench, ss_cold). Those six switches are now 1.2u. The outputs then agree within 0.3 mV at the end of the autozero, the negative edge reads -176.77 mV on the schematic (sobel bench, ss_cold) and the core bench on the extracted core 3.51 mV at ss_cold. The nominal offset at tt did not move (0.272 mV against 0.274 mV, offset bench on the schematic).
 
 **ntail followed mismatch several times over.** A replica foot a few thermal voltages below its saturation voltage moved its drain by about three times its own threshold error, and a 30-seed mismatch run of the autozero operating point gave ntail a sigma of 8.3 mV at ff, 85 C, 1.08 V, against the 19 mV that the top NMOS kept at the low output. The foot and its replica now run in deep triode with more overdrive, and the replica devices are larger. The same run over 60 seeds gives a sigma of 2.1 mV.
 
