@@ -9,9 +9,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQ := build/seq/seq.spice build/seq/seq_cells.spice build/seq/seq.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists schematics seq symbols harness phases layout run crossings check clean
+.PHONY: all netlists schematics seq symbols harness phases layout extracted plot run crossings check clean
 
-all: netlists seq layout
+all: netlists seq layout extracted
 
 netlists: $(NETLISTS) build/xschem/core.spice
 
@@ -81,6 +81,18 @@ build/layout/core.gds: $(wildcard layout/*.tcl) layout/extblock.py | build/layou
 	  if grep '^Error' build/layout/$$cell.log || [ ! -s build/layout/$$cell.gds ]; then exit 1; fi; \
 	done
 	for cell in core amp; do $(PYTHON) layout/extblock.py build/layout/$$cell.gds || exit 1; done
+
+# the core's extraction by the sign-off tool, with the fingers of each device merged into one
+# instance, which the benches simulate
+extracted: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/layout/core.gds build/xschem/core.spice layout/merge_fingers.py
+	signoff extract signoff/core.toml core -D core_netlist=
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $@
+
+# the committed picture of the layout in the datasheet
+plot: build/layout/core.gds
+	$(PYTHON) layout/plot.py build/layout/core.gds doc/layout.png 900
 
 # one kernel of the Sobel bench, the positive edge
 run: all

@@ -95,4 +95,6 @@ def write(count, out):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) > 1:
+        sys.exit("usage: make_core_phases.py > benches/core_phases.inc")
     write(2, sys.stdout)

@@ -70,8 +70,8 @@ Half p is listed. Half n is its mirror, with its dummies on outp.
 | MNTP, MNBP | 48u/1u, 3u/1u NMOS | self-cascode NMOS, top at 0.1 uA/um, 16:1 for an output resistance about 20 times that of the top alone |
 | MDPP, MDNP | 16u/0.13u PMOS, 25.2u/0.13u NMOS | overlap dummies on outn, cancel the gate-drain capacitance of MPTP and MNTP |
 | CCPP, CCNP | 650 fF, 430 fF cap_cmim | offset capacitors from the summing node to each gate |
-| SAPN, SAPP | 0.3u/0.13u | PMOS gate to outp during az1 |
-| SGP | 0.3u/0.13u NMOS | NMOS gate to vgn during az1 |
+| SAPN, SAPP | 1.2u/0.13u transmission gate | PMOS gate to outp during az1; settles within the two cycles of autozero at ss_cold |
+| SGP | 1.2u/0.13u NMOS | NMOS gate to vgn during az1 |
 | SZP | 0.3u/0.13u NMOS | summing node to vss during az2 |
 | SHP | 0.3u/0.13u NMOS | output to vss while hold is high |
 | MS | 8u/0.5u PMOS | power-down switch of the PMOS pairs and the follower |
@@ -233,6 +233,26 @@ and pass tells whether this exceeds vth - vref. A threshold of +-200 mV is cross
 
 The sequencer has no room to store the weights, so it reads w0 to w8 and test from the pins throughout the kernel. They must stay steady from start until valid rises. A change after start gives a wrong result with valid high and err low.
 
+## Layout
+
+![Layout of the core](layout.png)
+
+The core measures 183.1 x 90.5 um (16,571 um2). It is drawn by layout/core.tcl in Magic with the kit's device generators, and the picture above is made from its GDS by `make plot`. The capacitor array (91.6 x 74.75 um) is on the left, the amplifier (72 x 66 um) on the right with the CMFB (34.8 x 22.5 um) below it, and every net that two blocks share runs in one channel between them, a Metal3 track a net with Metal2 stubs to the block pins. vdd and vss have 2 um tracks there.
+
+The 20 unit capacitors of Cin and Cout sit in a 7 x 3 core inside a ring of 24 dummy units, with one dummy at the centre between CinA (below) and CinB (above). CoutP takes the column offsets -3, 1 and 2 from the centre and CoutN -2, -1 and 3, so both sides have the same centroid and the same sum of squares, and every column is full. The top plates (TopMetal1) carry the summing nodes and xa, xb, and the bottom plates (Metal5) the driven nodes ia, ib, cop and con. The summing-node and top-plate tracks run under the dummy rows with vss lines between them. The pass gates of the pixels, the vref gate, the short and the compensation devices sit in one row of transmission-gate columns below the array, the output-plate and vocm gates next to them, and the amplifier-side switches in a column beside the array.
+
+The two halves of the amplifier are drawn by one procedure and mirrored about the axis of the block, with the PMOS row under the PMOS offset capacitors (top) and the NMOS row above the NMOS offset capacitors (bottom), and dummies of the same device at the row ends. Control lines and the terminals of the autozero switches stay off the gate straps. The overlap dummies cancel the model overlap of the top devices, and a Metal2 stub of the opposite output beside each gate strap matches the wiring coupling that extraction finds from each gate to its own output (4.77 um at the PMOS gates, 6.00 um at the NMOS gates). The CMFB's sense and refresh capacitor pairs and its two switch sets are mirrored about the block's axis.
+
+Capacitance extracted by Magic (capacitance only) from the core of the CI run, in fF:
+
+| net | total | own output | other output | az1 | az1_b | az2 | hold |
+|---|---|---|---|---|---|---|---|
+| PMOS gate (pgate_p, pgate_n) | 19.88 | 1.79 | 1.80 | 0.08 | 0.08 | 0.00 | 0.00 |
+| NMOS gate (ngate_p, ngate_n) | 23.35 | 2.24 | 2.24 | 0.05 | 0.00 | 0.00 | 0.01 |
+| summing node (sump, sumn) | 74.3, 80.8 | 0.15 | 0.30, 0.25 | 0.47, 0.53 | 0.20, 0.18 | 0.05, 0.26 | 0.21, 0.33 |
+
+The summing-node totals include about 45 fF to vss, mostly of the top-plate tracks, and 11.2 fF to each side's Cout bottom plates. The whole core carries 842 fF of wiring capacitance. The extracted top devices have 14.3 fF (NMOS) and 8.4 fF (PMOS) of gate-drain overlap at tt with vgs = vds = 0.6 V, against 20.3 fF and 12.7 fF on the schematic (pre_layout = 0 against 1).
+
 ## Performance
 
 Figures from one run of .ci/run in a fresh clone of commit d43e5da, on the schematic, with wire loads estimated. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
@@ -261,7 +281,6 @@ The block benches at the crossings of supply, temperature and process are given 
 
 - The phase windows are 45 ns at a 10 MHz clock. A slower clock lengthens them, and a faster one is not characterised.
 - w0 to w8 and test must stay steady from start until valid rises.
-- The figures are schematic simulations. The drawn and extracted core has not been characterised yet.
 
 ## Blocks
 
@@ -273,6 +292,6 @@ The block benches at the crossings of supply, temperature and process are given 
 | array | xschem, generated by xschem/gen/array.py | one input gate a pixel onto CinA and one vref gate onto CinB, compensation devices, straight (bt) and crossed (bx) amplifier-side switches, 18 Cout units of 100 fF, output-plate switches |
 | comparator | xschem | switched-capacitor input, PMOS-input StrongARM latch, SR latch of kit cells |
 | drive | xschem, generated by xschem/gen/drive.py | phase generator with one rppd and cap_cmim stage a clock edge, hand-drawn switch drivers, the sequencer's header and isolation |
-| core | SPICE | amp, cmfb and array |
+| core | SPICE, drawn in Magic (layout/core.tcl) | amp, cmfb and array |
 | julvex | SPICE | the whole macro |
 | seq | SystemVerilog | phase sequencer with wake-up count, test mode and weight checks |

@@ -96,7 +96,22 @@ The core is drawn by layout/core.tcl in Magic with the kit's device generators. 
 
 **Gate coupling to the own output (CR3).** The overlap dummies match the top devices' overlap by construction, but the extracted wiring did not match: each PMOS gate saw 1.53 fF to its own output and 0.60 fF to the other, each NMOS gate 2.23 and 0.75 fF, most of it inside the top devices themselves. On the extracted amp this moved sum_ratio from -0.0052 to -0.0080 at ff_hot against the +-0.009 row, and the lowest gain from 299 to 240 (amp bench, ff_hot, the Cw lines of the extraction removed and kept in turn). A Metal2 stub of the opposite output now runs 0.21 um beside each gate strap, 3.70 um at the PMOS gate and 6.00 um at the NMOS gate, at about 0.235 fF/um in Magic's extraction. Own and opposite couplings now agree within 0.004 fF on all four gates, and the amp bench on the extracted amp reads sum_ratio -0.0041, -0.0038 and -0.0052 and a lowest gain of 348, 368 and 298 at tt, ss_cold and ff_hot. The stubs balance Magic's sidewall value. If that value is high for the process, they over-neutralise in the same proportion.
 
+**CR3 figures of the extracted core.** From the extraction of the core in the sign-off run of the core configuration (Magic, capacitance only), printed by `python3 layout/couplings.py build/signoff/core/netlists/core.spice`, in fF:
+
+| net | total | outp | outn | az1 | az1_b | az2 | az2_b | hold | bt | bx |
+|---|---|---|---|---|---|---|---|---|---|---|
+| pgate_p | 19.88 | 1.79 | 1.80 | 0.08 | 0.08 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| pgate_n | 19.88 | 1.79 | 1.79 | 0.08 | 0.07 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| ngate_p | 23.35 | 2.24 | 2.24 | 0.05 | 0.00 | 0.00 | 0.00 | 0.01 | 0.00 | 0.00 |
+| ngate_n | 23.37 | 2.23 | 2.23 | 0.05 | 0.00 | 0.00 | 0.00 | 0.01 | 0.00 | 0.00 |
+| sump | 74.26 | 0.15 | 0.30 | 0.47 | 0.20 | 0.05 | 0.00 | 0.21 | 0.23 | 0.14 |
+| sumn | 80.84 | 0.25 | 0.15 | 0.53 | 0.18 | 0.26 | 0.01 | 0.33 | 0.17 | 0.10 |
+
+No gate couples more than 0.08 fF to a control line, and p1, p1_b, p2 and p2_b reach none of the gates (0.00). The summing nodes see 0.19 and 0.11 fF from p1, which is bs of the array. The extracted Cgd of the top devices, read from an ngspice operating point at tt with vgs = vds = 0.6 V, is 14.3 fF of overlap for MNTx (48u/1u, 12 fingers) and 8.4 fF for MPTx (32u/1u, 8 fingers) with pre_layout = 0, against 20.3 fF and 12.7 fF with pre_layout = 1 as on the schematic. The overlap dummies are the same devices and fall by the same fraction.
+
 **Gain lost in extraction.** The core bench at tt read +173.00 and -174.15 mV against +-177.78 mV on the first extracted core, 4.78 mV of error against 1.12 mV on the schematic. Rerunning that deck with groups of Cw lines removed from the extracted netlist gave: without any wiring capacitance +176.26 mV, without the gate-output couplings +174.08 mV, without the 11.2 fF from each summing node to its Cout bottom plates +175.12 mV, without the 1.06 fF from xa to ia +171.35 mV. The fringe between top and bottom plate of each unit (1.24 fF a Cout unit, 1.06 fF on the Cin units) therefore nearly cancels in the ratio, and the gate-output coupling was the largest term that the layout could remove. With the stubs the core bench reads 3.73 mV at tt.
+
+**Every finger an instance.** Magic writes each finger of a multi-finger MOS as a device of its own, so the extracted core held 205 MOS against 104 on the schematic (14 of them the layout's dummies), and one Sobel kernel with wake-up took 104 s of CPU at tt against the 90 s allowed (15,099 iterations, 93 s of device load). `make extracted` takes the sign-off tool's own extraction (`signoff extract`, which names the nets as the schematic does) and merges the fingers of each device into one instance with ng, summing widths, junction areas and perimeters, and drops the dummies, whose terminals all sit on one net (layout/merge_fingers.py). The benches simulate that netlist, which holds all of Magic's capacitance and matches the schematic. It has 93 MOS, and the same kernel takes 85 s. The core bench at tt reads 174.62 and -175.77 mV on it, against 174.02 and -175.20 mV on the netlist as Magic writes it. With every junction area removed, so that the kit estimates them all, the two read 174.87 and 174.23 mV, so most of the 0.6 mV comes from the kit's devices with ng against separate fingers, and the rest from the junction estimates that the kit adds where Magic gives a device no area.
 
 **Junction areas of extracted devices.** Magic gives a node's whole diffusion area and perimeter to one of its devices and as = 0 to the others. The kit's sg13_lv subcircuits compute their own junction estimate where as is zero, so the junctions of a node shared by several devices are counted once in Magic's total and again in the kit's estimate for the other devices. This is left as it is: it adds capacitance to driven nodes, which is pessimistic for settling, and the sign-off tool simulates the netlist that Magic writes.
 
