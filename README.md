@@ -21,37 +21,40 @@ The core (amp, cmfb and array) is drawn in Magic by layout/core.tcl and every wh
 
 ## Results
 
-All figures below come from one run of .ci/run in a fresh clone of commit d43e5da with an empty HOME, which runs `signoff run` on every configuration in signoff/. All are schematic simulations, with wire loads estimated, because no layout is drawn yet. Each is the worst value of its bench at that corner. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). A design target is the project's own, tighter aim, and is not a row.
+All figures below come from `signoff run` on every configuration in signoff/, in the run of .ci/run in a fresh clone of commit f4735ea with an empty HOME. The core (amp, cmfb and array) is simulated from its layout: Magic's extraction with capacitance only, with the fingers of each device merged into one instance (design notes, layout). The amp bench simulates the extracted amp and cmfb, and the drive bench the extracted array. bias, drive and comparator are not drawn and are simulated from their schematics, which is why the sign-off tool prints the rows of the macro as met on the schematic. Each figure is the worst value of its bench at that corner. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). A design target is the project's own, tighter aim, and is not a row.
 
 | row | bench | limit | design target | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| Sobel error, 400 mV step edges of both signs | sobel | 40 mV | | 1.28 mV | 5.43 mV | 1.79 mV | met |
-| error over a set of six kernels | kernels | 40 mV | | 3.24 mV | | | met |
-| error at plus and minus full scale | fullscale | 40 mV | 10 mV | 3.24 mV | 3.29 mV | 4.52 mV | met |
-| output offset, abs(mean) + 3 sigma of 30 mismatch samples | offset | 15 mV | | 0.64 mV | | | met |
-| wake-up to the output common mode within 10 mV | wakeup | 2 us | | 1.07 us | 1.27 us | 1.06 us | met |
-| power-down current, clock running | powerdown | 1 uA | 0.5 uA | | | 0.184 uA | met |
-| active current over a Sobel kernel | active | 60 uA | | 36.7 uA | | | met |
-| wrong test-mode bits, six cases | testmode | 0 | | 0 | 0 | 0 | met |
-| lowest amplifier gain over +-200 mV of swing | amp | 40 V/V | 70 V/V | 425 | 474 | 342 | met |
-| differential phase margin | amp | 60 deg | | 86.7 deg | 84.0 deg | 86.3 deg | met |
-| common-mode phase margin | amp | 45 deg | | 91.6 deg | 87.0 deg | 92.6 deg | met |
-| summing-node ratio (own row) | amp | +-0.009 | | -0.0030 | -0.0025 | -0.0041 | met |
-| bias start-up | bias | 1 us | | 0.33 us | 0.33 us | 0.32 us | met |
-| vocm settling with 2 pF (own row) | bias | 1 us | | 0.41 us | 0.48 us | 0.35 us | met |
-| phase dead time (own row) | drive | 3 ns | | 3.36 ns | 4.17 ns | 3.19 ns | met |
-| phase window (own row) | drive | 45 ns | | 45.74 ns | 45.04 ns | 45.72 ns | met |
-| switch gates while seq's rail is cut or rising (own row) | railup | 50 mV | | 2.0 mV | | | met |
+| Sobel error of the drawn core alone (core configuration) | core | 40 mV | | 3.16 mV | 3.02 mV | 3.92 mV | met, extracted |
+| Sobel error, 400 mV step edges of both signs | sobel | 40 mV | | 3.16 mV | 3.27 mV | 3.66 mV | met, core extracted |
+| error over a set of six kernels | kernels | 40 mV | | 6.59 mV | | | met, core extracted |
+| error at plus and minus full scale | fullscale | 40 mV | 10 mV | 6.55 mV | 6.73 mV | 7.87 mV | met, core extracted |
+| output offset, abs(mean) + 3 sigma of 30 mismatch samples | offset | 15 mV | | 0.94 mV | | | met, core extracted |
+| wake-up to the output common mode within 10 mV | wakeup | 2 us | | 1.04 us | 1.09 us | 1.04 us | met, core extracted |
+| power-down current, clock running | powerdown | 1 uA | 0.5 uA | | | 0.184 uA | met, core extracted |
+| active current over a Sobel kernel | active | 60 uA | | 37.3 uA | | | met, core extracted |
+| wrong test-mode bits, six cases | testmode | 0 | | 0 | 0 | 0 | met, core extracted |
+| lowest amplifier gain over +-200 mV of swing | amp | 40 V/V | 70 V/V | 346 | 368 | 298 | met, amp and cmfb extracted |
+| differential phase margin | amp | 60 deg | | 87.2 deg | 84.5 deg | 87.0 deg | met, amp and cmfb extracted |
+| common-mode phase margin | amp | 45 deg | | 93.3 deg | 88.6 deg | 94.5 deg | met, amp and cmfb extracted |
+| summing-node ratio (own row) | amp | +-0.009 | | -0.0042 | -0.0037 | -0.0052 | met, amp and cmfb extracted |
+| bias start-up | bias | 1 us | | 0.33 us | 0.33 us | 0.32 us | met, schematic |
+| vocm settling with 2 pF (own row) | bias | 1 us | | 0.41 us | 0.48 us | 0.35 us | met, schematic |
+| phase dead time (own row) | drive | 3 ns | | 3.35 ns | 3.97 ns | 3.13 ns | met, array extracted |
+| phase window (own row) | drive | 45 ns | | 45.71 ns | 45.02 ns | 45.88 ns | met, array extracted |
+| switch gates while seq's rail is cut or rising (own row) | railup | 50 mV | | 2.0 mV | | | met, schematic |
 | sequencer testbench mismatches | logic | 0 | | 0 | | | met |
 | unknown outputs after reset | logic | 0 | | 0 | | | met |
 | model against transistors | model | 8 mV | | | | | open, no model yet |
 | routed seq: violations and slack | flow | 0 | | | | | open, no flow yet |
 
-The Sobel outputs at tt are +176.50 and -176.69 mV against +-177.78 mV, and the full-scale outputs +396.76 and -396.98 mV against +-400 mV. The offset has a mean of 0.27 mV and a sigma of 0.12 mV. The active current is 30.3 uA for the analog blocks and drive with seq co-simulated, plus 6.3 uA for seq's cells run alone from the same pins. The three planted faults (a start-up device drawn onto vbn, a weight check against 10 instead of 9, the isolation of samp removed from drive) each fail their row.
+The Sobel outputs at tt are +174.62 and -175.69 mV against +-177.78 mV, and the full-scale outputs +393.45 and -394.61 mV against +-400 mV. The first kernel on the schematic reads +176.61 mV (`signoff sim` with --schematic, nk = 1, outside CI), and the design notes trace the difference to the extracted capacitance at the summing nodes. The offset has a mean of -0.21 mV and a sigma of 0.24 mV. The active current is 31.0 uA for the analog blocks and drive, with seq co-simulated, plus 6.3 uA for seq's cells run alone from the same pins. The four planted faults (a start-up device drawn onto vbn, a weight check against 10 instead of 9, the isolation of samp removed from drive, and one Cout unit of the layout wired to the other summing node) each fail their row or check: the last fails LVS.
 
-That run of .ci/run took 19 minutes of wall time on this machine's 8 cores and 88 CPU-minutes (user and sys), within the 120 CPU-minutes that keep CI near an hour on two cores. One Sobel kernel with wake-up (`make run`) takes about a minute of CPU, and the CPU time of every bench is in the design notes.
+The drawn core measures 183.1 x 90.5 um (16,571 um2) and carries 842 fF of extracted wiring capacitance. Its picture and the extracted couplings of the amplifier's gates are in the datasheet.
 
-The block benches also ran at the crossings of supply, temperature and process (`make crossings`, outside CI, doc/crossings.md). Every block works there. The phase window of drive at ff with wcs passives, 44.29 ns against 45 ns, is the one row missed. It runs in CI as signoff/drive_crossings.toml and stands in signoff/pending with its best figure and three recorded sizings, because the dead time at ss with bcs passives takes the other side of the same trade. The fullscale bench run once at that crossing gave 4.43 mV.
+That run of .ci/run took 25 minutes of wall time on this machine's 8 cores and 114.7 CPU-minutes (113.9 user and 0.8 sys), within the 120 CPU-minutes that keep CI under an hour on two cores. This machine runs the same benches about 1.6 times slower than the one of the previous figures (design notes, simulation time). One Sobel kernel with wake-up (`make run`) takes 85 s of CPU here, and the CPU time of the benches is in the design notes.
+
+The block benches also ran at the crossings of supply, temperature and process on the schematic (`make crossings`, outside CI, doc/crossings.md). Every block works there. The phase window of drive at ff with wcs passives, 44.28 ns against 45 ns with the extracted array, is the one row missed. It runs in CI as signoff/drive_crossings.toml and stands in signoff/pending with its best figure and three recorded sizings, because the dead time at ss with bcs passives takes the other side of the same trade.
 
 ## Use
 

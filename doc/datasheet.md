@@ -30,7 +30,7 @@ During autozero (az1 and az2 high) each PMOS gate is shorted to its own output, 
 
 In transfer both gates of a half follow the summing node through their offset capacitors. The common mode of the outputs is held by the charge on Cout through the offset capacitors and both gates of each half, a loop with a low-frequency gain of 6 to 8. The switched-capacitor CMFB couples the output common mode onto the foot gate through the sense capacitors Cs and trims it, but the foot runs in deep triode and that path alone has a loop gain of only 0.11 to 0.15. The output common mode therefore starts a kernel at vocm + (V_az - vocm) / (1 + T), which is 30 mV above vocm at ff_hot, 16 mV at ff_hot_lv, 13 mV at tt and within 2 mV at ss_cold, and a common-mode charge delivered by the array stays on the outputs for the rest of the kernel.
 
-The gate-drain overlap of each top device would couple its output onto its own gate past the offset capacitor. A dummy of the same type with source and drain on the opposite output (MDPx, MDNx) cancels it. Because the dummy is the same device as the top transistor, its overlap shrinks with extraction by the same amount. The summing node then carries only the finite-gain residual, -(vsump - vsumn) / vod of 0.0023 to 0.0046 over the corners and crossings.
+The gate-drain overlap of each top device would couple its output onto its own gate past the offset capacitor. A dummy of the same type with source and drain on the opposite output (MDPx, MDNx) cancels it. Because the dummy is the same device as the top transistor, its overlap shrinks with extraction by the same amount. The summing node then carries only the finite-gain residual, -(vsump - vsumn) / vod of 0.0023 to 0.0046 on the schematic over the corners and crossings and 0.0037 to 0.0052 on the extracted amp over the corners, where a stub of the opposite output beside each gate strap also matches the wiring coupling (layout).
 
 The foot current is set by a replica. MBP and MBD derive vbf from vbp. The replica chain (MRP, MRS, MRT, MRB, MRF) copies the follower, the NMOS self-cascode at half width and the foot at a fifth, so vgn puts the NMOS stack on the foot at the same triode depth as MRF. ntail sits 23 to 40 mV above vss, which leaves the NMOS top device its headroom at the low output. The follower MSF drives the 1.2 pF of the four NMOS gate nodes. Its drain is on the switched supply pswitch, so it draws nothing in power-down.
 
@@ -255,27 +255,29 @@ The summing-node totals include about 45 fF to vss, mostly of the top-plate trac
 
 ## Performance
 
-Figures from one run of .ci/run in a fresh clone of commit d43e5da, on the schematic, with wire loads estimated. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+Figures from the run of .ci/run in a fresh clone of commit f4735ea. The core (amp, cmfb and array) is simulated from its extraction (Magic, capacitance only, fingers merged), the amp bench from the extracted amp and cmfb, and the drive bench with the extracted array. bias, drive and comparator are simulated from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| Sobel output error | 400 mV step edges of both signs | 1.28 mV | 5.43 mV | 1.79 mV | 40 mV |
-| output error, kernel set | six kernels | 3.24 mV | | | 40 mV |
-| output error at full scale | +-400 mV | 3.24 mV | 3.29 mV | 4.52 mV | 40 mV (design target 10 mV) |
-| output offset | nine equal inputs, Sobel weights, 30 mismatch samples | mean 0.27 mV, sigma 0.12 mV | | | abs(mean) + 3 sigma 15 mV |
-| wake-up time | en to output common mode within 10 mV | 1.07 us | 1.27 us | 1.06 us | 2 us |
-| active current | mean over a Sobel kernel | 36.7 uA | | | 60 uA |
+| Sobel output error, core alone | core bench, 400 mV step edges of both signs | 3.16 mV | 3.02 mV | 3.92 mV | 40 mV |
+| Sobel output error | 400 mV step edges of both signs | 3.16 mV | 3.27 mV | 3.66 mV | 40 mV |
+| output error, kernel set | six kernels | 6.59 mV | | | 40 mV |
+| output error at full scale | +-400 mV | 6.55 mV | 6.73 mV | 7.87 mV | 40 mV (design target 10 mV) |
+| output offset | nine equal inputs, Sobel weights, 30 mismatch samples | mean -0.21 mV, sigma 0.24 mV | | | abs(mean) + 3 sigma 15 mV |
+| wake-up time | en to output common mode within 10 mV | 1.04 us | 1.09 us | 1.04 us | 2 us |
+| active current | mean over a Sobel kernel | 37.3 uA | | | 60 uA |
 | power-down current | clock running | | | 0.184 uA | 1 uA |
-| amplifier gain | lowest over +-200 mV of swing | 425 | 474 | 342 | 40 min |
-| differential phase margin | transfer configuration | 86.7 deg | 84.0 deg | 86.3 deg | 60 deg min |
-| common-mode phase margin | transfer configuration | 91.6 deg | 87.0 deg | 92.6 deg | 45 deg min |
-| bias start-up | from en and from a supply ramp, to 5 % | 0.33 us | 0.33 us | 0.32 us | 1 us |
-| vocm settling | to 10 mV with 2 pF | 0.41 us | 0.48 us | 0.35 us | 1 us (own row) |
+| amplifier gain | lowest over +-200 mV of swing | 346 | 368 | 298 | 40 min |
+| differential phase margin | transfer configuration | 87.2 deg | 84.5 deg | 87.0 deg | 60 deg min |
+| common-mode phase margin | transfer configuration | 93.3 deg | 88.6 deg | 94.5 deg | 45 deg min |
+| summing-node ratio | transfer configuration, over the swing | -0.0042 | -0.0037 | -0.0052 | +-0.009 (own row) |
+| bias start-up | from en and from a supply ramp, to 5 %, schematic | 0.33 us | 0.33 us | 0.32 us | 1 us |
+| vocm settling | to 10 mV with 2 pF, schematic | 0.41 us | 0.48 us | 0.35 us | 1 us (own row) |
 | test-mode errors | six cases | 0 | 0 | 0 | 0 |
 
-The negative Sobel edge at ss_cold reads -172.34 mV against -177.78 mV, the largest error of the table, while the negative full scale at the same corner reads -400.27 mV. The active current is 30.3 uA for the analog blocks and drive, with seq co-simulated, plus 6.3 uA for seq's kit cells run alone from the same pins, because seq's cells behind the header stop the whole-circuit transient while their rail rises (design notes, sequencer).
+The Sobel outputs at tt are +174.62 and -175.69 mV and the full-scale outputs +393.45 and -394.61 mV, so the extracted whole circuit reads 1.2 to 1.8 % low against the ideal ratio, most of it due to the capacitance at the summing nodes (design notes, layout). The active current is 31.0 uA for the analog blocks and drive, with seq co-simulated, plus 6.3 uA for seq's kit cells run alone from the same pins, because seq's cells behind the header stop the whole-circuit transient while their rail rises (design notes, sequencer).
 
-The block benches at the crossings of supply, temperature and process are given in the crossings results. The phase window of drive falls to 44.29 ns at ff with wcs passives, where the fullscale bench gave 4.43 mV, and the amplifier's loop gain in the half at the low output stays below 100 at 85 C (90 at ff, 1.08 V and 93 at ff_hot).
+The block benches at the crossings of supply, temperature and process are given in the crossings results, on the schematic. The phase window of drive falls to 44.28 ns at ff with wcs passives (with the extracted array, CI), and the amplifier's loop gain in the half at the low output stays below 100 at 85 C on the schematic (90 at ff, 1.08 V and 93 at ff_hot).
 
 ## Limits of use
 

@@ -113,6 +113,8 @@ No gate couples more than 0.08 fF to a control line, and p1, p1_b, p2 and p2_b r
 
 **Every finger an instance.** Magic writes each finger of a multi-finger MOS as a device of its own, so the extracted core held 205 MOS against 104 on the schematic (14 of them the layout's dummies), and one Sobel kernel with wake-up took 104 s of CPU at tt against the 90 s allowed (15,099 iterations, 93 s of device load). `make extracted` takes the sign-off tool's own extraction (`signoff extract`, which names the nets as the schematic does) and merges the fingers of each device into one instance with ng, summing widths, junction areas and perimeters, and drops the dummies, whose terminals all sit on one net (layout/merge_fingers.py). The benches simulate that netlist, which holds all of Magic's capacitance and matches the schematic. It has 93 MOS, and the same kernel takes 85 s. The core bench at tt reads 174.62 and -175.77 mV on it, against 174.02 and -175.20 mV on the netlist as Magic writes it. With every junction area removed, so that the kit estimates them all, the two read 174.87 and 174.23 mV, so most of the 0.6 mV comes from the kit's devices with ng against separate fingers, and the rest from the junction estimates that the kit adds where Magic gives a device no area.
 
+**The amp bench's operating point on the extracted amp.** With the extracted amp and cmfb, the autozero operating point at the start of the amp bench fails gmin and source stepping at tt and ss_cold and converges only through ngspice's transient fallback, which the sign-off tool notes. The amplifier in autozero has no latch, the bench checks that the PMOS gates settle above 0.1 V, and the gain and the summing-node ratio come from the transient that follows. It is left so and noted here.
+
 **Junction areas of extracted devices.** Magic gives a node's whole diffusion area and perimeter to one of its devices and as = 0 to the others. The kit's sg13_lv subcircuits compute their own junction estimate where as is zero, so the junctions of a node shared by several devices are counted once in Magic's total and again in the kit's estimate for the other devices. This is left as it is: it adds capacitance to driven nodes, which is pessimistic for settling, and the sign-off tool simulates the netlist that Magic writes.
 
 ## Whole circuit
@@ -137,7 +139,9 @@ CPU time of each bench at tt (user and sys of `signoff sim signoff/julvex.toml B
 | drive | | 16 s |
 | logic | Icarus benches | 4 s |
 
-`make run`, one Sobel kernel with wake-up, takes about a minute. The offset row runs 30 samples and is the largest part of CI.
+`make run`, one Sobel kernel with wake-up, takes about a minute.
+
+With the extracted core (fingers merged), on a later machine and six benches at a time, the CPU at tt was: active 523 s, testmode 386 s, kernels 393 s, fullscale 158 s, one offset sample 86.5 s, railup 429 s. The railup bench holds no part of the core and took 429 s against the 261 s above, so that machine ran about 1.6 times slower, and the core's extraction itself adds little. One Sobel kernel with wake-up (`make run`) took 85 s there, run alone, against 104 s with every finger an instance and 83 s with the core's schematic. The offset row runs 30 samples and is the largest part of CI.
 
 **Timestep too small on vth.** The testmode bench stopped at 12.92 us of its tt run with 'timestep too small' (step 6.25e-21 s) on node vth, and the stop repeated exactly in a second run. vth is the threshold pin, fed from the bench through 1 kOhm, and carried only about 7 fF of its own: the comparator's sampling switches and 5 fF of wire. Every other node before it in the node list converged, so Newton failed on vth itself while the rest of the macro was quiet (the stop fell on the first phase tap's ramp, with ap 0.84 uV from vth). A charge error of a fraction of a femtocoulomb on a node that small is already more than the convergence tolerance, and the comparator's 41 fF sampling capacitor is switched straight onto it in every kernel. The fix is in the comparator: vth carries 200 fF of cap_cmim at its input, which also keeps the sampling kickback off the threshold line of the user. The same tt run then completed with all six pass bits right (errors = 0). Of the two trapezoidal runs of the first cut that stopped, the offset sample stopped at 4.12 us, the moment valid rises and the comparator's input capacitors move from vth to the outputs. Its node was not recorded.
 
