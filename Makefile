@@ -79,8 +79,8 @@ build/layout/core.gds: $(wildcard layout/*.tcl) layout/extblock.py | build/layou
 	for cell in core amp cmfb array; do \
 	  (cd build/layout && CELL=$$cell $(MAGIC) $(CURDIR)/layout/core.tcl > $$cell.log 2>&1 < /dev/null); \
 	  if grep '^Error' build/layout/$$cell.log || [ ! -s build/layout/$$cell.gds ]; then exit 1; fi; \
+	  $(PYTHON) layout/extblock.py build/layout/$$cell.gds || exit 1; \
 	done
-	for cell in core amp; do $(PYTHON) layout/extblock.py build/layout/$$cell.gds || exit 1; done
 
 # the core's extraction by the sign-off tool, with the fingers of each device merged into one
 # instance, which the benches simulate

@@ -19,7 +19,7 @@ xcbp vbp vss cap_cmim w=8.2u l=8.2u
 * pixels through the source follower's 20 kohm; the bottom row steps up in the first kernel, down in the second
 .param step=0.4
 vlow low_s 0 0.6
-vedge edge_s 0 pwl(0 {0.6 + step} 3.35u {0.6 + step} 3.355u {0.6 - step})
+vedge edge_s 0 pwl(0 {0.6 + step} {tstep} {0.6 + step} {tstep + 5n} {0.6 - step})
 rs0 low_s vin0 20k
 rs1 low_s vin1 20k
 rs2 low_s vin2 20k

@@ -64,10 +64,18 @@ proc channel {left right x0 x1 tracks} {
 }
 
 # a port of the core on a block's pin: the same metal in the top cell, labelled
-proc port_on {pins net {name ""}} {
-    if {$name eq ""} { set name $net }
+proc port_on {pins net} {
     lassign [lindex [dict get $pins $net] 0] layer x1 y1 x2 y2
-    pin $name $layer $x1 $y1 $x2 $y2
+    pin $net $layer $x1 $y1 $x2 $y2
+}
+
+# width and height of a drawn cell
+proc size_of {cell} {
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
 # both pin dicts of one side as one
@@ -85,14 +93,14 @@ dict set array_pins p1 [dict get $array_pins bs]
 dict unset array_pins bs
 
 # placement: cmfb under the amp, both one channel to the right of the array
-set array_w 91.6
-set cmfb_h 22.5
+set array_w [lindex [size_of array] 0]
+set cmfb_h [lindex [size_of cmfb] 1]
 set amp_y [expr {$cmfb_h + 2.0}]
 
 # tracks from left to right: net, width, gap before it
 # Pins facing each other at the same height need the left pin's track to the left of the right
-# pin's (vdd, vocm, vss, outn, az2_b; az2 before vbf). sump and sumn keep a vss-free gap of 1.5 um
-# on both sides, away from the outputs.
+# pin's (vdd, vocm, vss, outn, az2_b; az2 before vbf). sump and sumn sit last, 1.5 um from their
+# neighbours and away from the outputs.
 set order {
     vdd 2.0 0.6  vocm 0.4 0.6  vss 2.0 0.6  outp 0.4 0.6  outn 0.4 0.6  az2_b 0.4 0.6
     az2 0.4 0.6  p1 0.4 0.6  hold 0.4 0.6  vbf 0.4 0.6  vcmfb 0.4 0.6  sump 0.4 1.5  sumn 0.4 1.5
@@ -129,8 +137,7 @@ foreach net {vref vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vin8 pa0 pa1 pa2 pa3 p
              pa0_b pa1_b pa2_b pa3_b pa4_b pa5_b pa6_b pa7_b pa8_b rb rb_b sh sh_b bt bx} {
     port_on $left $net
 }
-foreach net {az1 az1_b vbp} { port_on $right $net }
-foreach net {p1_b p2 p2_b} { port_on $right $net }
+foreach net {az1 az1_b vbp p1_b p2 p2_b} { port_on $right $net }
 
 # one cell a run: a second gds write in the same session loses the rppd's pSD
 set cell [expr {[info exists ::env(CELL)] ? $::env(CELL) : "core"}]

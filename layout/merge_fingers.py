@@ -24,7 +24,7 @@ def value(text):
 
 
 def merge(lines):
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for line in lines:
         match = MOS.match(line)
         if not match:
@@ -40,8 +40,7 @@ def merge(lines):
         key = (model, gate, bulk, channel, params["l"], params.get("pre_layout"))
         if key not in groups:
             groups[key] = {"name": name, "w": 0.0, "ng": 0, "as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0}
-            order.append(key)
-            out.append(key)
+            out.append(key)  # placeholder, filled in below
         group = groups[key]
         group["w"] += value(params["w"])
         group["ng"] += 1
