@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQ := build/seq/seq.spice build/seq/seq_cells.spice build/seq/seq.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists schematics seq symbols harness phases layout extracted plot run crossings check clean
+.PHONY: all netlists schematics seq symbols harness phases layout extracted plot plots records run crossings check clean
 
 all: netlists seq layout extracted
 
@@ -93,6 +93,16 @@ build/extracted/core_merged.spice: build/layout/core.gds build/xschem/core.spice
 # the committed picture of the layout in the datasheet
 plot: build/layout/core.gds
 	$(PYTHON) layout/plot.py build/layout/core.gds doc/layout.png 900
+
+# the datasheet's curves, from the folders of the last run of every configuration (make check)
+plots:
+	$(PYTHON) -m model.plots build/signoff doc
+
+# the model's transfer over the whole input range and every weight code at each corner, outside
+# CI; the report is written, failures too, before the target fails on them
+records: all
+	signoff sim signoff/julvex.toml model
+	$(PYTHON) -m model.records build/signoff/julvex.sim.model/spec/model doc/records.md
 
 # one kernel of the Sobel bench, the positive edge
 run: all

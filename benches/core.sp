@@ -49,8 +49,11 @@ xloadn outn vss cap_cmim w=5.72u l=5.72u
 
 .control
 set num_threads=1
-save outp outn
+save outp outn p2 az1
 tran 5n $&tstop uic
+
+* waveforms for the datasheet's plot of a kernel
+wrdata core_waves.txt v(outp) v(outn) v(p2) v(az1)
 let vd = v(outp) - v(outn)
 let ideal = 4 * 0.4 / 9
 let worst = 0

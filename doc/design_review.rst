@@ -91,7 +91,7 @@ The first cut, simulated on the schematic at tt, ss_cold and ff_hot and once at 
      - The inverter gate, not the summing node, was the virtual ground. The 14.3 fF of gate-drain overlap of the 16 um top devices coupled each output onto its gate past Cc, so the summing node sat at -0.033 vod at tt, each packet gained 0.947 and the reset of Cin's amplifier-side plate took back 0.36 % of the stored charge a packet. Full scale came to 372.8 mV against 400 mV at tt, with errors of 22.2 mV at ss_cold and 43.3 mV at ff_hot. With infinite gain the overlap alone still left 4.6 %.
      - critical
      - Each top device has a dummy of the same type with source and drain on the opposite output, which cancels its overlap at every corner and after extraction. The amp bench prints sum_ratio, (v(sump) - v(sumn)) / vod.
-     - fullscale row at every corner; sum_ratio row of the project's own configuration; model_agreement once the model is built
+     - fullscale row at every corner; sum_ratio row of the project's own configuration; model_agreement at every corner, where the model carries the overlap, the neutralisation as built and the plate-reset leak; the planted fault dummies_on_own_output, which turns the model's model_transfer_error row from met to failing
    * - CR2
      - One shared gate per half gave neither headroom nor swing. At ss_cold the self-cascodes left 0.15 V for head and foot at 1.08 V and the common-mode loop had no unity crossing (gain 0.51). At ff_hot the top NMOS left saturation at the low output and the lowest gain was 27. At the crossings the common-mode loop had no unity crossing at sf, -20 C, 1.08 V, and the gain was 21.9 at ff, 85 C, 1.08 V.
      - critical

@@ -279,6 +279,68 @@ The Sobel outputs at tt are +174.62 and -175.69 mV and the full-scale outputs +3
 
 The block benches at the crossings of supply, temperature and process are given in the crossings results, on the schematic. The phase window of drive falls to 44.28 ns at ff with wcs passives (with the extracted array, CI), and the amplifier's loop gain in the half at the low output stays below 100 at 85 C on the schematic (90 at ff, 1.08 V and 93 at ff_hot).
 
+## Error and noise model
+
+The model (model/julvex.py) carries the records that the transistors cannot reach in CI: the transfer over the whole input range, every weight code on every pixel, and the sampled noise. It follows the accumulator analysis of Le Hir et al., "An Accuracy-Area Tradeoff for Mixed-Signal Computation in Programmable Smart Image Sensors", Section II, on one half of the differential circuit, with vo = (outp - outn) / 2 and vs and vg the summing node and a gate, each against its autozero state. A packet of input step d = +-(vin_k - vref) moves the output from vo to vo' where
+
+    Q(vo') + (Cin + Cpl) vs_open = Q(vo) - Cin d / 2
+    Q(vo)  = Cout (vs - vo) + Cp vs + Cx (vs + vo) + Ccp (vs - vgp) + Ccn (vs - vgn)
+    vs_open = vs(vo') - u (vo' - vo)
+
+vs and the gates follow the output over the swing, vs = -integral of k dvo and vg = -integral of dvo / A. The second term of the balance is the charge that the reset of Cin's amplifier-side plate (Cin and its parasitic Cpl) takes back in the next phase 1. The plate opens at the end of phase 2, while the summing node still holds a share u of the packet's output step, and it takes that back too. Each gate gives the summing-node residual
+
+    k = [Cgd - Cn + m Cmid + (Cc + Cg + Cgd + Cn + Cmid) / A] / Cc
+
+in which Cgd couples the gate to its own output (the top device's overlap and wiring), Cn to the opposite output (the overlap dummy and its stub), Cmid to the middle node of the self-cascode, which follows a share m of the output, and Cg to ac ground. A is the gain from that gate to the output over the swing. The model takes k as the mean of the two gates' readings. The output of a kernel adds the offset that autozero leaves.
+
+The parameters come from the same command at each corner (`model` bench). The block bench (benches/model_amp.sp) runs the extracted amp and cmfb with the bias cell in the transfer configuration of the amp bench. It steps the outputs over +-400 mV differential in 100 mV packets and reads the outputs, both gate pairs, the summing nodes and the middle nodes at every level, and prints the capacitances and transconductance of every device on a gate at the autozero operating point. Cin, Cout, Cc and every wiring capacitance are read from the netlist of the extracted core, cap_cmim from its area and perimeter at the corner's capacitor case. The same command runs the core bench on the extracted core for the comparison.
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Cin, Cout (fF) | 100.93, 910.93 | 110.92, 1000.89 | 90.93, 820.96 |
+| Cpl, Cp, Cx (fF) | 13.12, 67.76, 1.16 | 13.12, 67.76, 1.16 | 13.12, 67.76, 1.16 |
+| PMOS gate Cc, Cgd, Cn (fF) | 652.0, 13.03, 12.98 | 717.0, 12.83, 12.80 | 587.0, 13.28, 13.16 |
+| NMOS gate Cc, Cgd, Cn (fF) | 432.1, 24.63, 25.73 | 475.1, 24.76, 25.87 | 389.1, 24.43, 25.53 |
+| Cmid and m, PMOS and NMOS gate | 148.8 fF, 0.0020; 62.7 fF, 0.0270 | 142.5 fF, 0.0022; 61.7 fF, 0.0259 | 156.4 fF, 0.0018; 68.5 fF, 0.0284 |
+| gate gain A over the swing, PMOS / NMOS | 373 to 419 / 534 to 605 | 416 to 472 / 522 to 597 | 310 to 338 / 556 to 623 |
+| k, model at 0 and 400 mV of swing | 0.00405, 0.00424 | 0.00369, 0.00376 | 0.00501, 0.00524 |
+| k, block bench over the swing | 0.00373 to 0.00416 | 0.00314 to 0.00371 | 0.00495 to 0.00525 |
+| u, unsettled share at the end of phase 2 | 0.0255 | 0.0310 | 0.0204 |
+| offset left by autozero | -0.178 mV | -0.119 mV | -0.264 mV |
+
+### Agreement with the transistors
+
+The core bench on the extracted core gives two Sobel kernels for 400 mV step edges of both signs, and the model gives the same kernels from its parameters.
+
+| Sobel output | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| rising edge, model | 175.41 mV | 175.55 mV | 175.01 mV |
+| rising edge, transistors | 174.62 mV | 174.77 mV | 173.86 mV |
+| falling edge, model | -175.77 mV | -175.79 mV | -175.54 mV |
+| falling edge, transistors | -175.79 mV | -175.78 mV | -175.29 mV |
+| largest difference (model_agreement, at most 8 mV) | 0.79 mV | 0.78 mV | 1.15 mV |
+
+The ideal output is +-177.78 mV. What the model leaves out is mostly the charge injection of the array's switches, which shows as an offset of about -0.5 mV between the two edges on the transistors. With the overlap dummies wired to their own outputs (the planted fault of the model), k rises to 0.079 to 0.096 and the model reads 6.7 to 7.6 mV below the transistors on the Sobel edge.
+
+![Transfer error of the model against the transistors](transfer.png)
+
+### Records
+
+`make records` writes the model's transfer over the input range at each corner into the model records: full scale from all nine pixels at weight +1, and each weight code alone on each pixel, both over vref +- 0.4 V in 33 steps. The gain at full scale is 0.986 at tt, 0.987 at ss_cold and 0.984 at ff_hot, the nonlinearity about the best straight line stays within 0.024 mV, and the largest error is 6.55 mV, at full scale at ff_hot. The same cases, with the Sobel kernel and full scale of both signs, give the own row model_transfer_error in CI (at most 40 mV): 5.62, 5.30 and 6.55 mV at tt, ss_cold and ff_hot.
+
+### Noise
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise of a kernel is an estimate from .noise densities and kT/C terms and not a transient noise run. Every sampling event freezes kT C of charge on the node that it opens: the input capacitor and its plate at the end of every phase 1 (eight packets for the Sobel kernel), each gate when az1 opens, which acts as an offset at the summing node that its release amplifies by the capacitance on the node over Cout, the summing node and the output plate of Cout when az2 opens. The amplifier's own noise at the read is its .noise density at the differential output in the transfer configuration, integrated from 400 kHz, where the autozero of every kernel takes over, to 20 GHz. The poly resistors of the kit make thermal noise in .noise (checked on an rppd alone).
+
+| term (rms at the output) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| input capacitors, 8 packets | 0.095 mV | 0.083 mV | 0.111 mV |
+| gates at autozero | 0.254 mV | 0.217 mV | 0.301 mV |
+| summing node at autozero | 0.144 mV | 0.126 mV | 0.165 mV |
+| output plate of Cout at autozero | 0.095 mV | 0.084 mV | 0.110 mV |
+| amplifier, .noise | 0.217 mV | 0.244 mV | 0.229 mV |
+| total (output_noise, stretch, at most 0.5 mV) | 0.388 mV | 0.370 mV | 0.441 mV |
+
 ## Limits of use
 
 - The phase windows are 45 ns at a 10 MHz clock. A slower clock lengthens them, and a faster one is not characterised.

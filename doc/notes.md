@@ -149,6 +149,20 @@ With the extracted core (fingers merged), on a later machine and six benches at 
 
 **Trapezoidal integration.** With the reworked drive, trapezoidal integration at reltol = 1e-3 was checked once against Gear at reltol = 1e-4 at tt. The single Sobel kernel gave 176.49 mV against 176.63 mV, and the nominal offset 0.280 mV against 0.270 mV, so both agree within 0.5 mV. The runs took 74 s and 72 s of CPU against 185 s and 186 s, and Gear at reltol = 1e-3 took 99 s for the Sobel kernel. The benches now use trapezoidal integration. In the first cut trapezoidal integration had moved the vth stop to other runs; with vth decoupled it no longer stops.
 
+## Model
+
+The entries below come from the model bench (`signoff sim signoff/julvex.toml model`, extracted amp, cmfb and core) at tt unless they name another corner.
+
+**Gate capacitances on the wrong terminal.** The first parameters put 70.9 fF from each PMOS gate onto its own output against 13.0 fF onto the opposite one, and the model's Sobel output came to 151.5 mV against 174.6 mV on the transistors. PSP reports cgs and cgd by the direction of the current, not by the order of the pins, and half of the top device's fingers are drawn with the output on the source pin, so their 14.4 fF of intrinsic gate-source capacitance was counted on the output. The block bench now prints the voltage of every terminal net at the operating point, and each device's drain is taken as the terminal that the current leaves (the lower one for a PMOS). The PMOS gate then sees 13.03 fF on its own output and 12.98 fF on the opposite one.
+
+**The residual read through the NMOS gate was near zero.** With the terminals right, the residual through the PMOS gate was 0.0037 and that through the NMOS gate 0.0001, while the block bench measured 0.0037 to 0.0042 on the summing node. The gates couple strongly to the middle nodes of their self-cascodes (149 fF at the PMOS gate, 63 fF at the NMOS gate), and those nodes are not still: the NMOS middle node follows 2.7 % of the output and the PMOS one 0.2 %. The block bench now reads both middle nodes at every level, and the model carries each as a coupling that follows its share of the output. The two gates then give 0.0041 and 0.0040 at the middle of the swing.
+
+**The model read 0.8 mV high against the transistors.** With the settled residual alone, the model gave 175.97 mV for the Sobel edge against 174.62 mV. At the end of phase 2, when the array opens Cin's plate, the summing node still holds 2.6 % of that packet's output step (block bench, the summing node read at the end of the packet's phase 2 against the end of the next phase 1), and the reset of the plate takes that charge back. The model now opens the plate at the unsettled level, and reads 175.41 mV.
+
+**No .noise result from the block bench.** The noise analysis stopped with 'Too many iterations without convergence' although the operating point before it converged. The input source named in the analysis was the pwl source of an input plate, which has no ac value, and ngspice then stops the analysis with that misleading message. The analysis now names the loop probe of outp, which has an ac value of zero.
+
+**A gate gain of the wrong sign.** With the overlap dummies on their own outputs (the planted fault), the bypass is strong enough that the NMOS gate moves with the output, and its gain over the swing is about -40. The first parameter code refused any gain that was not positive. The formula of the residual holds for either sign, so only a gate that does not move over a step is refused.
+
 ## Kit
 
 **Junction areas.** The kit's sg13_lv_nmos and sg13_lv_pmos subcircuits compute as, ad, ps and pd from w and ng when as is left at zero (read in the model file, libs.tech/ngspice/models/sg13g2_moslv_mod.lib). The schematics therefore leave them at zero, and the simulated devices carry the kit's own junction estimate.
