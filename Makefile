@@ -82,13 +82,15 @@ build/layout/core.gds: $(wildcard layout/*.tcl) layout/extblock.py | build/layou
 	  $(PYTHON) layout/extblock.py build/layout/$$cell.gds || exit 1; \
 	done
 
-# the core's extraction by the sign-off tool, with the fingers of each device merged into one
-# instance, which the benches simulate
-extracted: build/extracted/core_merged.spice
+# the extractions of the core and of its blocks alone by the sign-off tool, with the fingers of
+# each device merged into one instance, which the benches simulate
+DRAWN := core amp cmfb array
 
-build/extracted/core_merged.spice: build/layout/core.gds build/xschem/core.spice layout/merge_fingers.py
-	signoff extract signoff/core.toml core -D core_netlist=
-	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $@
+extracted: $(DRAWN:%=build/extracted/%_merged.spice)
+
+build/extracted/%_merged.spice: build/layout/core.gds build/xschem/core.spice layout/merge_fingers.py
+	signoff extract signoff/core.toml $* -D core_netlist=
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # the committed picture of the layout in the datasheet
 plot: build/layout/core.gds

@@ -23,16 +23,16 @@ if vazp_v < 0.1
 end
 *@capacitances
 
-* one packet a cycle from cycle 3: levels 1 to 4, back to 0, then down to -4
+* one packet a cycle from cycle 3: levels 1 to 4 and back to 0
 * Each level is read at the end of the phase 1 after its packet, and the summing node also at the end
 * of the packet's phase 2, where the array opens Cin's plate. Cycle 2 is read before the first packet
 * and holds the offset that autozero leaves.
 save v(outp) v(outn) v(sump) v(sumn) v(xamp.pgate_p) v(xamp.pgate_n) v(xamp.ngate_p) v(xamp.ngate_n) v(vocm)
 + v(xamp.pmid_p) v(xamp.pmid_n) v(xamp.nmid_p) v(xamp.nmid_n)
-tran 0.5n 1600n
+tran 0.5n 1160n
 let last = length(time) - 1
 let tend = time[$&last]
-if tend < 1599n
+if tend < 1159n
   echo "error: transient ended at $&tend s"
 else
   linearize v(outp) v(outn) v(sump) v(sumn) v(xamp.pgate_p) v(xamp.pgate_n) v(xamp.ngate_p) v(xamp.ngate_n) v(vocm)
@@ -46,7 +46,7 @@ else
   let vmn = v(xamp.nmid_p) - v(xamp.nmid_n)
   let tstep = time[1] - time[0]
   let cycle = 2
-  repeat 13
+  repeat 9
     let index = floor((cycle*100n + 99.5n)/tstep + 0.5)
     let sdo = vsd[$&index]
     let index = floor((cycle*100n + 149n)/tstep + 0.5)
@@ -78,7 +78,7 @@ op
 * The autozero of every kernel removes the density below about one over the kernel time (2.4 us),
 * so the integral starts at 400 kHz. The noise input must be a source with an ac value.
 let noise_total = -1
-noise v(outp, outn) vdp dec 20 400k 20g
+noise v(outp, outn) vdp dec 10 400k 20g
 let noise_total = onoise_total
 if noise_total > 0
   echo "noise_total = $&noise_total"

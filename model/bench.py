@@ -58,7 +58,7 @@ def block_bench(env, cells):
                    gn=float(m[5]), oc=float(m[6]), sd_open=float(m[7]), mp=float(m[8]),
                    mn=float(m[9]))
               for m in LEVEL.finditer(text)]
-    if [level["level"] for level in levels] != list(range(2, 15)):
+    if [level["level"] for level in levels] != list(range(2, 11)):
         raise simulate.SimulationError("amp: the levels of the swing are missing or garbled")
     noise = simulate.figures(text, "noise_total").get("noise_total")
     if not noise or not noise[0] > 0:

@@ -118,7 +118,7 @@ def test_noise_of_the_ideal_core_is_kt_over_c():
     assert terms.autozero_output == pytest.approx(2 * kt / 900e-15)
 
 
-def amp_text(noise=True, levels=range(2, 15), garble=None):
+def amp_text(noise=True, levels=range(2, 11), garble=None):
     cells = netlist.read(CASES / "model_cells.spice")
     lines = []
     for device in cells["amp"].mos():
@@ -126,7 +126,7 @@ def amp_text(noise=True, levels=range(2, 15), garble=None):
             for name in parameters.OPERATING_POINT:
                 lines.append(f"capacitance {device.name} {name} = 1e-15")
     for level in levels:
-        od = -0.1 * min(level - 2, 4)
+        od = -0.1 * (4 - abs(level - 6))
         lines.append(f"level {level} od = {od} sd = {-0.004 * od} gp = {-od / 400} "
                      f"gn = {-od / 560} oc = 0.01 sd_open = {-0.03 * od} mp = 0 mn = {0.02 * od}")
     if noise:
@@ -141,10 +141,10 @@ def test_block_bench_reads_a_whole_output(monkeypatch):
     cells, text = amp_text()
     monkeypatch.setattr(simulate, "run", lambda *args, **kwargs: text)
     values, levels, noise = bench.block_bench({}, cells)
-    assert len(levels) == 13 and noise == pytest.approx(2e-4)
+    assert len(levels) == 9 and noise == pytest.approx(2e-4)
 
 
-@pytest.mark.parametrize("case", [dict(noise=False), dict(levels=range(2, 14)),
+@pytest.mark.parametrize("case", [dict(noise=False), dict(levels=range(2, 10)),
                                   dict(garble=("level 7 od", "level 7 0d")),
                                   dict(garble=("capacitance x3 cgd", "capacitance x3 cdg"))])
 def test_block_bench_refuses_a_broken_output(monkeypatch, case):

@@ -326,7 +326,7 @@ The ideal output is +-177.78 mV. What the model leaves out is mostly the charge 
 
 ### Records
 
-`make records` writes the model's transfer over the input range at each corner into the model records: full scale from all nine pixels at weight +1, and each weight code alone on each pixel, both over vref +- 0.4 V in 33 steps. The gain at full scale is 0.986 at tt, 0.987 at ss_cold and 0.984 at ff_hot, the nonlinearity about the best straight line stays within 0.024 mV, and the largest error is 6.55 mV, at full scale at ff_hot. The same cases, with the Sobel kernel and full scale of both signs, give the own row model_transfer_error in CI (at most 40 mV): 5.62, 5.30 and 6.55 mV at tt, ss_cold and ff_hot.
+`make records` writes the model's transfer over the input range at each corner into the model records: full scale from all nine pixels at weight +1, and each weight code alone on each pixel, both over vref +- 0.4 V in 33 steps. The gain at full scale is 0.986 at tt, 0.987 at ss_cold and 0.984 at ff_hot, the nonlinearity about the best straight line stays within 0.024 mV, and the largest error is 6.55 mV, at full scale at ff_hot. A shorter set (each code alone on each pixel at four input levels, the Sobel kernel and full scale, of both signs) gives the own row model_transfer_error in CI, at most 40 mV, the error limit of the Sobel and full-scale outputs: 5.62, 5.30 and 6.55 mV at tt, ss_cold and ff_hot.
 
 ### Noise
 

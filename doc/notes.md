@@ -113,6 +113,8 @@ No gate couples more than 0.08 fF to a control line, and p1, p1_b, p2 and p2_b r
 
 **Every finger an instance.** Magic writes each finger of a multi-finger MOS as a device of its own, so the extracted core held 205 MOS against 104 on the schematic (14 of them the layout's dummies), and one Sobel kernel with wake-up took 104 s of CPU at tt against the 90 s allowed (15,099 iterations, 93 s of device load). `make extracted` takes the sign-off tool's own extraction (`signoff extract`, which names the nets as the schematic does) and merges the fingers of each device into one instance with ng, summing widths, junction areas and perimeters, and drops the dummies, whose terminals all sit on one net (layout/merge_fingers.py). The benches simulate that netlist, which holds all of Magic's capacitance and matches the schematic. It has 93 MOS, and the same kernel takes 85 s. The core bench at tt reads 174.62 and -175.77 mV on it, against 174.02 and -175.20 mV on the netlist as Magic writes it. With every junction area removed, so that the kit estimates them all, the two read 174.87 and 174.23 mV, so most of the 0.6 mV comes from the kit's devices with ng against separate fingers, and the rest from the junction estimates that the kit adds where Magic gives a device no area.
 
+**Block benches on fingers as separate devices.** The amp bench and the model's block bench ran the amp and cmfb as Magic writes them, each finger a device (107 MOS in the amp alone), while the whole-circuit benches ran the core with its fingers merged. The amp bench took 43 s of CPU at tt. `make extracted` now merges the fingers of the amp, cmfb and array written alone as well (33, 20 and 40 MOS), and every bench of signoff/julvex.toml and signoff/drive_crossings.toml simulates the merged netlists. The amp bench takes 22 s at tt. Its figures moved with the devices: the lowest gain from 346 to 387 and sum_ratio from -0.0042 to -0.0032 at tt, because the kit's multi-finger device is not the same as eight single fingers with their own edges. The model's block bench followed (k from 0.0037 to 0.0042 down to 0.0030 to 0.0032 at tt), and its Sobel output moved from 175.41 to 176.00 mV against 174.62 mV on the transistors, so the model's agreement at tt went from 0.79 to 1.38 mV. The merged netlists are kept, because they are the same devices as the merged core against which the model is compared. The drive bench did not move (dead time 3.13 ns and window 45.02 ns, worst corners).
+
 **The amp bench's operating point on the extracted amp.** With the extracted amp and cmfb, the autozero operating point at the start of the amp bench fails gmin and source stepping at tt and ss_cold and converges only through ngspice's transient fallback, which the sign-off tool notes. The amplifier in autozero has no latch, the bench checks that the PMOS gates settle above 0.1 V, and the gain and the summing-node ratio come from the transient that follows. It is left so and noted here.
 
 **Junction areas of extracted devices.** Magic gives a node's whole diffusion area and perimeter to one of its devices and as = 0 to the others. The kit's sg13_lv subcircuits compute their own junction estimate where as is zero, so the junctions of a node shared by several devices are counted once in Magic's total and again in the kit's estimate for the other devices. This is left as it is: it adds capacitance to driven nodes, which is pessimistic for settling, and the sign-off tool simulates the netlist that Magic writes.

@@ -1,6 +1,6 @@
 # Model records
 
-Written by `make records` (model/records.py) from the model bench of signoff/julvex.toml at each corner. Every figure here comes from the model, with the parameters that its block bench measured on the extracted amp and cmfb and read from the extracted core at that corner. None comes from a transistor run.
+Written by `make records` (model/records.py) from the model bench of signoff/julvex.toml at each corner, run on commit be61e08 with local changes. Every figure here comes from the model, with the parameters that its block bench measured on the extracted amp and cmfb and read from the extracted core at that corner. None comes from a transistor run.
 
 ## Full scale
 
