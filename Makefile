@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQ := build/seq/seq.spice build/seq/seq_cells.spice build/seq/seq.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists schematics seq symbols harness phases layout extracted plot plots records run crossings check clean
+.PHONY: all netlists schematics seq symbols harness phases layout extracted plot plots records run crossings flow check clean
 
 all: netlists seq layout extracted
 
@@ -113,6 +113,10 @@ run: all
 # block benches at the crossings of the ranges, outside CI
 crossings: all
 	signoff run benches/crossings.toml
+
+# seq through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	sh benches/flow.sh
 
 check: all
 	$(PYTHON) -m pytest -q tests

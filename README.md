@@ -62,12 +62,13 @@ The block benches also ran at the crossings of supply, temperature and process o
     make check      # what CI runs: build, the project's tests, signoff run on every configuration, the pending list
     make crossings  # the block benches at the crossings of supply, temperature and process (outside CI)
     make layout     # the drawn core, build/layout/core.gds, and its blocks alone
+    make flow       # seq through OpenROAD to a routed block in build/flow, timed at slow and fast
 
-`make` builds every netlist into build/: the xschem schematics (xschem/), the sequencer for Icarus under ngspice's d_cosim and, through Yosys, as a netlist of kit cells (flow/synth.tcl). `make schematics` regenerates the drive and array schematics from their device tables in xschem/gen, `make symbols` remakes the xschem symbols from the schematics, `make harness` remakes the shared bench stimulus from benches/make_harness.py, and `make phases` the switch phases of the core bench from benches/make_core_phases.py. `make layout` runs layout/core.tcl in Magic with the kit's set-up, once for the core and once for each of amp, cmfb and array alone, and adds the EXTBlock marker that Magic leaves out of the rppd (layout/extblock.py). The CI script is .ci/run, which runs `make check`.
+`make` builds every netlist into build/: the xschem schematics (xschem/), the sequencer for Icarus under ngspice's d_cosim and, through Yosys, as a netlist of kit cells (flow/synth.tcl). `make schematics` regenerates the drive and array schematics from their device tables in xschem/gen, `make symbols` remakes the xschem symbols from the schematics, `make harness` remakes the shared bench stimulus from benches/make_harness.py, and `make phases` the switch phases of the core bench from benches/make_core_phases.py. `make layout` runs layout/core.tcl in Magic with the kit's set-up, once for the core and once for each of amp, cmfb and array alone, and adds the EXTBlock marker that Magic leaves out of the rppd (layout/extblock.py). `make flow` runs benches/flow.sh, which takes seq through the stock OpenROAD-flow-scripts from synthesis to a routed block (flow/run.sh with flow/config.mk and flow/constraint.sdc), then times the routed block in one OpenROAD session for each of the slow and fast corners (flow/report.tcl). The CI script is .ci/run, which runs `make check`.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and the Icarus d_cosim bridge, xschem, Icarus Verilog 13, Yosys with read_slang, Magic 8.3 with the kit's set-up, Netgen and KLayout (which the sign-off uses for LVS and DRC), Python 3 with numpy, scipy, matplotlib, pytest and the klayout module, and the IHP SG13G2 kit under $PDK_ROOT. Sign-off is the `signoff` command installed on the machine (`signoff help`). It runs the benches of signoff/julvex.toml at every corner and holds each figure to the specification's rows in signoff/julvex.limits.toml, and for signoff/core.toml it also runs the kit's DRC, Magic's extraction with Netgen's LVS, and the core bench on the extracted core. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
+The project needs ngspice 45 with XSPICE and the Icarus d_cosim bridge, xschem, Icarus Verilog 13, Yosys with read_slang, Magic 8.3 with the kit's set-up, Netgen and KLayout (which the sign-off uses for LVS and DRC), OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow) and GNU time, Python 3 with numpy, scipy, matplotlib, pytest and the klayout module, and the IHP SG13G2 kit under $PDK_ROOT. Sign-off is the `signoff` command installed on the machine (`signoff help`). It runs the benches of signoff/julvex.toml at every corner and holds each figure to the specification's rows in signoff/julvex.limits.toml, and for signoff/core.toml it also runs the kit's DRC, Magic's extraction with Netgen's LVS, and the core bench on the extracted core. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 ## Layout of the repository
 
@@ -78,7 +79,7 @@ The project needs ngspice 45 with XSPICE and the Icarus d_cosim bridge, xschem, 
 | layout/ | core.tcl, the Magic script of the core, with one file a block (amp.tcl, cmfb.tcl, array.tcl, common.tcl); the EXTBlock step, the coupling report and the plot script |
 | rtl/ | seq.sv, the phase sequencer |
 | benches/ | ngspice decks, one a bench, and the shared stimulus |
-| flow/ | the Yosys script that maps seq to kit cells |
+| flow/ | the Yosys script that maps seq to kit cells for the transistor-level benches, and the OpenROAD flow of seq with its constraints and timing report |
 | signoff/ | the configurations (julvex; core, the drawn core of kind analog; drive_crossings for the drive bench at one crossing), the copied limits (julvex and core) and the pending list |
 | tests/ | pytest tests of the measurement code, the logic testbenches, cases and planted faults |
 | doc/ | datasheet, design review, design notes, results at the crossings |
