@@ -320,7 +320,7 @@ The core bench on the extracted core gives two Sobel kernels for 400 mV step edg
 | falling edge, transistors | -175.79 mV | -175.78 mV | -175.29 mV |
 | largest difference (model_agreement, at most 8 mV) | 0.79 mV | 0.78 mV | 1.15 mV |
 
-The ideal output is +-177.78 mV. What the model leaves out is mostly the charge injection of the array's switches, which shows as an offset of about -0.5 mV between the two edges on the transistors. With the overlap dummies wired to their own outputs (the planted fault of the model), k rises to 0.079 to 0.096 and the model reads 6.7 to 7.6 mV below the transistors on the Sobel edge.
+The ideal output is +-177.78 mV. What the model leaves out is mostly the charge injection of the array's switches, which shows as an offset of about -0.5 mV between the two edges on the transistors. With the overlap dummies wired to their own outputs (the planted fault of the model, run once by hand on commit 89db7cd with the patch applied), k rises to 0.056 to 0.068, the transistors' Sobel edge falls to 150.3 to 155.7 mV, and the model follows it within 1.6 mV, while its largest error over the input range, 54 to 64 mV, fails the row model_transfer_error.
 
 ![Transfer error of the model against the transistors](transfer.png)
 

@@ -163,7 +163,7 @@ The entries below come from the model bench (`signoff sim signoff/julvex.toml mo
 
 **No .noise result from the block bench.** The noise analysis stopped with 'Too many iterations without convergence' although the operating point before it converged. The input source named in the analysis was the pwl source of an input plate, which has no ac value, and ngspice then stops the analysis with that misleading message. The analysis now names the loop probe of outp, which has an ac value of zero.
 
-**A gate gain of the wrong sign.** With the overlap dummies on their own outputs (the planted fault), the bypass is strong enough that the NMOS gate moves with the output, and its gain over the swing is about -40. The first parameter code refused any gain that was not positive. The formula of the residual holds for either sign, so only a gate that does not move over a step is refused.
+**A gate gain of the wrong sign.** With the overlap dummies on their own outputs (the planted fault), the bypass is strong enough that the NMOS gate moves with the output, and its gain over the swing is about -70. The first parameter code refused any gain that was not positive. The formula of the residual holds for either sign, so only a gate that does not move over a step is refused.
 
 ## Kit
 
