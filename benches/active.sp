@@ -6,6 +6,10 @@ Julvex mean supply current over one kernel, analog blocks
 
 * seq is co-simulated here and draws nothing; its cells run alone afterwards
 * (benches/seq_current.py), because behind drive's header they stop this transient
+
+* A mean current needs a tighter tolerance than the outputs: seq's cells read 6% high at 1e-2.
+.option reltol=5e-3
+
 .control
 set num_threads=1
 save i(vdd) valid

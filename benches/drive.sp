@@ -3,7 +3,7 @@ Julvex drive and array switching: dead times, settling windows and bottom-plate 
 .param tclk=100n tq=1n tseq=150p vth_sw=0.3
 .csparam supply={vdd} period={tclk} edge0={20.1n} swth={vth_sw}
 
-* edge times to a few picoseconds, where the whole-circuit benches run at reltol = 5e-3
+* edge times to a few picoseconds, where the whole-circuit benches run at reltol = 1e-2
 .option reltol=1e-3
 
 * supply, clock and enable

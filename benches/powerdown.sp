@@ -5,6 +5,9 @@ Julvex supply current in power-down with the clock running
 * en never rises; the current is averaged over five clock cycles after 2 us
 .param nk=0 ten=1
 
+* a mean current is integrated at a tighter tolerance than the configuration's
+.option reltol=5e-3
+
 .control
 set num_threads=1
 save i(vdd)

@@ -33,6 +33,9 @@ csamp samp vss 5f
 cstrobe strobe_b vss 5f
 cclr clr_b vss 5f
 
+* the corner's own options come first; a mean current needs this tolerance
+.option reltol=5e-3
+
 .control
 set num_threads=1
 save i(vdd) valid

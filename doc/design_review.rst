@@ -206,7 +206,7 @@ The drive and seq power-down rework was reviewed in the same way, by a reviewer 
      - A 45 um cap_cmim on vdds cannot sit over seq's cells, whose routing and power grid use Metal5 and TopMetal1.
      - minor
      - The decoupling capacitor is placed beside seq.
-     - flow rows, once the flow of seq is built
+     - flow rows, which route seq as a block of its own; the capacitor and the macro's top level are not drawn, only the core is
    * - DV7
      - The drive and amplifier plans disagreed on az1 and az2 while hold is high, and drive relied on a preset that the amplifier plan removed.
      - minor

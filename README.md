@@ -21,38 +21,44 @@ The core (amp, cmfb and array) is drawn in Magic by layout/core.tcl and every wh
 
 ## Results
 
-All figures below come from `signoff run` on every configuration in signoff/, in the run of .ci/run in a fresh clone of commit f4735ea with an empty HOME. The core (amp, cmfb and array) is simulated from its layout: Magic's extraction with capacitance only, with the fingers of each device merged into one instance (design notes, layout). The amp bench simulates the extracted amp and cmfb, and the drive bench the extracted array. bias, drive and comparator are not drawn and are simulated from their schematics, which is why the sign-off tool prints the rows of the macro as met on the schematic. Each figure is the worst value of its bench at that corner. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). A design target is the project's own, tighter aim, and is not a row.
+All figures below come from `signoff run` on every configuration in signoff/, in the run of .ci/run in a fresh clone of commit @COMMIT@ with an empty HOME. The core (amp, cmfb and array) is simulated from its layout: Magic's extraction with capacitance only, with the fingers of each device merged into one instance (design notes, layout). The amp and model benches simulate the extracted amp and cmfb, and the drive bench the extracted array, each written alone by the same script and merged the same way. bias, drive and comparator are not drawn and are simulated from their schematics, which is why the sign-off tool prints the rows of the macro as met on the schematic. Each figure is the worst value of its bench at that corner. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). A design target is the project's own, tighter aim, and is not a row. The column "from" says whether a figure comes from transistors with the core extracted, from a block alone, from the model, or from the logic.
 
-| row | bench | limit | design target | tt | ss_cold | ff_hot | status |
+| row | bench | limit | design target | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|---|---|
-| Sobel error of the drawn core alone (core configuration) | core | 40 mV | | 3.16 mV | 3.02 mV | 3.92 mV | met, extracted |
-| Sobel error, 400 mV step edges of both signs | sobel | 40 mV | | 3.16 mV | 3.27 mV | 3.66 mV | met, core extracted |
-| error over a set of six kernels | kernels | 40 mV | | 6.59 mV | | | met, core extracted |
-| error at plus and minus full scale | fullscale | 40 mV | 10 mV | 6.55 mV | 6.73 mV | 7.87 mV | met, core extracted |
-| output offset, abs(mean) + 3 sigma of 30 mismatch samples | offset | 15 mV | | 0.94 mV | | | met, core extracted |
-| wake-up to the output common mode within 10 mV | wakeup | 2 us | | 1.04 us | 1.09 us | 1.04 us | met, core extracted |
-| power-down current, clock running | powerdown | 1 uA | 0.5 uA | | | 0.184 uA | met, core extracted |
-| active current over a Sobel kernel | active | 60 uA | | 37.3 uA | | | met, core extracted |
-| wrong test-mode bits, six cases | testmode | 0 | | 0 | 0 | 0 | met, core extracted |
-| lowest amplifier gain over +-200 mV of swing | amp | 40 V/V | 70 V/V | 346 | 368 | 298 | met, amp and cmfb extracted |
-| differential phase margin | amp | 60 deg | | 87.2 deg | 84.5 deg | 87.0 deg | met, amp and cmfb extracted |
-| common-mode phase margin | amp | 45 deg | | 93.3 deg | 88.6 deg | 94.5 deg | met, amp and cmfb extracted |
-| summing-node ratio (own row) | amp | +-0.009 | | -0.0042 | -0.0037 | -0.0052 | met, amp and cmfb extracted |
-| bias start-up | bias | 1 us | | 0.33 us | 0.33 us | 0.32 us | met, schematic |
-| vocm settling with 2 pF (own row) | bias | 1 us | | 0.41 us | 0.48 us | 0.35 us | met, schematic |
-| phase dead time (own row) | drive | 3 ns | | 3.35 ns | 3.97 ns | 3.13 ns | met, array extracted |
-| phase window (own row) | drive | 45 ns | | 45.71 ns | 45.02 ns | 45.88 ns | met, array extracted |
-| switch gates while seq's rail is cut or rising (own row) | railup | 50 mV | | 2.0 mV | | | met, schematic |
-| sequencer testbench mismatches | logic | 0 | | 0 | | | met |
-| unknown outputs after reset | logic | 0 | | 0 | | | met |
-| model against transistors | model | 8 mV | | | | | open, no model yet |
-| routed seq: violations and slack | flow | 0 | | | | | open, no flow yet |
+| Sobel error of the drawn core alone (core configuration) | core | 40 mV | | 3.16 mV | 3.02 mV | 3.92 mV | extracted core |
+| Sobel error, 400 mV step edges of both signs | sobel | 40 mV | | 3.16 mV | 3.27 mV | 3.66 mV | core extracted |
+| error over a set of six kernels | kernels | 40 mV | | 6.59 mV | | | core extracted |
+| error at plus and minus full scale | fullscale | 40 mV | 10 mV | 6.55 mV | 6.73 mV | 7.87 mV | core extracted |
+| output offset, abs(mean) + 3 sigma of 30 mismatch samples | offset | 15 mV | | 0.94 mV | | | core extracted |
+| wake-up to the output common mode within 10 mV | wakeup | 2 us | | 1.04 us | 1.09 us | 1.04 us | core extracted |
+| power-down current, clock running | powerdown | 1 uA | 0.5 uA | | | 0.184 uA | core extracted |
+| active current over a Sobel kernel | active | 60 uA | | 37.3 uA | | | core extracted |
+| wrong test-mode bits, six cases | testmode | 0 | | 0 | 0 | 0 | core extracted |
+| lowest amplifier gain over +-200 mV of swing | amp | 40 V/V | 70 V/V | 387 | 427 | 319 | amp and cmfb extracted |
+| differential phase margin | amp | 60 deg | | 87.1 deg | 84.4 deg | 86.8 deg | amp and cmfb extracted |
+| common-mode phase margin | amp | 45 deg | | 90.8 deg | 86.2 deg | 91.6 deg | amp and cmfb extracted |
+| summing-node ratio (own row) | amp | +-0.009 | | -0.0032 | -0.0028 | -0.0043 | amp and cmfb extracted |
+| bias start-up | bias | 1 us | | 0.33 us | 0.33 us | 0.32 us | schematic |
+| vocm settling with 2 pF (own row) | bias | 1 us | | 0.41 us | 0.48 us | 0.35 us | schematic |
+| phase dead time (own row) | drive | 3 ns | | 3.35 ns | 3.97 ns | 3.13 ns | array extracted |
+| phase window (own row) | drive | 45 ns | | 45.71 ns | 45.02 ns | 45.88 ns | array extracted |
+| switch gates while seq's rail is cut or rising (own row) | railup | 50 mV | | 2.0 mV | | | schematic |
+| model against transistors on the Sobel output | model | 8 mV | | 1.38 mV | 1.33 mV | 1.76 mV | model, extracted core |
+| output noise, an estimate from .noise and kT/C (stretch) | model | 0.5 mV | | 0.391 mV | 0.379 mV | 0.442 mV | model |
+| largest error of the model over the input range and the weight codes (own row) | model | 40 mV | | 4.24 mV | 4.00 mV | 5.12 mV | model |
+| sequencer testbench mismatches | logic | 0 | | 0 | | | RTL |
+| unknown outputs after reset | logic | 0 | | 0 | | | RTL |
+| routing, antenna, slew, capacitance and fanout violations of routed seq | flow | 0 | | 0 | | | routed seq |
+| worst setup slack of routed seq, slow and fast corners, 5 % derate | flow | 0 ns | | 27.43 ns | | | routed seq |
+| worst hold slack of routed seq, slow and fast corners, 5 % derate | flow | 0 ns | | 0.131 ns | | | routed seq |
 
-The Sobel outputs at tt are +174.62 and -175.69 mV against +-177.78 mV, and the full-scale outputs +393.45 and -394.61 mV against +-400 mV. The first kernel on the schematic reads +176.61 mV (`signoff sim` with --schematic, nk = 1, outside CI), and the design notes trace the difference to the extracted capacitance at the summing nodes. The offset has a mean of -0.21 mV and a sigma of 0.24 mV. The active current is 31.0 uA for the analog blocks and drive, with seq co-simulated, plus 6.3 uA for seq's cells run alone from the same pins. The four planted faults (a start-up device drawn onto vbn, a weight check against 10 instead of 9, the isolation of samp removed from drive, and one Cout unit of the layout wired to the other summing node) each fail their row or check: the last fails LVS.
+The Sobel outputs at tt are +174.62 and -175.69 mV against +-177.78 mV, and the full-scale outputs +393.45 and -394.61 mV against +-400 mV. The offset has a mean of -0.21 mV and a sigma of 0.24 mV. The active current is 31.0 uA for the analog blocks and drive, with seq co-simulated, plus 6.3 uA for seq's cells run alone from the same pins. The model's Sobel output at tt is +176.00 and -176.32 mV against +174.62 and -175.77 mV on the core alone, with its parameters from the block bench at the same corner, and its noise estimate is made of kT/C terms of every sampling event and the amplifier's .noise density (datasheet, error and noise model). The flow rows are held at the slow corner (1.08 V, 125 C) and the fast one (1.32 V, -40 C) of the kit's cells, each timed alone on the routed block with its extracted parasitics. Routed seq measures 132.8 x 132.8 um (17,641 um2) with a core of 97.4 x 94.5 um and 388 cells.
+
+Five planted faults each fail their row or check: a start-up device drawn onto vbn, a weight check against 10 instead of 9, the isolation of samp removed from drive, the overlap dummies of the amplifier wired to their own outputs (which raises the model's largest error over the input range to 54 to 64 mV), and one Cout unit of the layout wired to the other summing node (caught by LVS).
 
 The drawn core measures 183.1 x 90.5 um (16,571 um2) and carries 842 fF of extracted wiring capacitance. Its picture and the extracted couplings of the amplifier's gates are in the datasheet.
 
-That run of .ci/run took 25 minutes of wall time on this machine's 8 cores and 114.7 CPU-minutes (113.9 user and 0.8 sys), within the 120 CPU-minutes that keep CI under an hour on two cores. This machine runs the same benches about 1.6 times slower than the one of the previous figures (design notes, simulation time). One Sobel kernel with wake-up (`make run`) takes 85 s of CPU here, and the CPU time of the benches is in the design notes.
+@CPU@
 
 The block benches also ran at the crossings of supply, temperature and process on the schematic (`make crossings`, outside CI, doc/crossings.md). Every block works there. The phase window of drive at ff with wcs passives, 44.28 ns against 45 ns with the extracted array, is the one row missed. It runs in CI as signoff/drive_crossings.toml and stands in signoff/pending with its best figure and three recorded sizings, because the dead time at ss with bcs passives takes the other side of the same trade.
 

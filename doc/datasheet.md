@@ -170,16 +170,16 @@ The drive bench (benches/drive.sp) runs drive on the array with the gate loads o
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| dead time | 3 ns | 3.36 ns | 4.17 ns | 3.19 ns |
-| phase window | 45 ns | 45.74 ns | 45.04 ns | 45.72 ns |
-| bottom-plate lag | | 0.045 ns | 0.075 ns | 0.026 ns |
-| supply current, a packet every cycle | | 10.4 uA | 8.6 uA | 14.2 uA |
+| dead time | 3 ns | 3.35 ns | 3.97 ns | 3.13 ns |
+| phase window | 45 ns | 45.71 ns | 45.02 ns | 45.88 ns |
+| bottom-plate lag | | 0.020 ns | 0.041 ns | 0.002 ns |
+| supply current, a packet every cycle | | 10.7 uA | 8.8 uA | 14.8 uA |
 
-The figures come from the drive bench in the CI run of commit d43e5da, on the schematic, about 16 s of CPU a corner. The drive bench at the crossings is given in the crossings results, where the window falls to 44.29 ns at ff with wcs passives.
+The figures come from the drive bench in the CI run of commit @COMMIT@, drive on the schematic with the extracted array (fingers merged). The drive bench at the crossings is given in the crossings results, where the window falls to 44.28 ns at ff with wcs passives.
 
 ### Rail-up
 
-The rail-up bench (benches/railup.sp) runs drive with seq as kit cells from the cut rail. en rises between clock edges at 133 ns, the wake-up count releases hold, and en falls again in phase 1 at 1.145 us. switch_mv is the largest move of any switch gate towards its wrong state while the rail is cut or rising and from 5 ns after en falls. The deck sets reltol = 1e-4 itself, which overrides the configuration's 1e-3 because its .option line comes later.
+The rail-up bench (benches/railup.sp) runs drive with seq as kit cells from the cut rail. en rises between clock edges at 133 ns, the wake-up count releases hold, and en falls again in phase 1 at 1.145 us. switch_mv is the largest move of any switch gate towards its wrong state while the rail is cut or rising and from 5 ns after en falls. The deck sets reltol = 1e-4 itself, which overrides the configuration's 1e-2 because its .option line comes later.
 
 | figure | tt |
 |---|---|
@@ -188,15 +188,15 @@ The rail-up bench (benches/railup.sp) runs drive with seq as kit cells from the 
 | arm after en | 40.6 ns |
 | vdds when arm rises | 0.774 V |
 
-From the rail-up bench in the CI run of commit d43e5da, on the schematic, 261 s of CPU. The row is held at tt only, because seq's cells on a moving rail need reltol = 1e-4.
+From the rail-up bench in the CI run of commit @COMMIT@, on the schematic, about 400 s of CPU. The row is held at tt only, because seq's cells on a moving rail need reltol = 1e-4.
 
 ### Power-down of drive
 
 | figure | tt |
 |---|---|
-| whole circuit in power-down, clock running, seq as kit cells behind the header | 0.0156 uA |
+| whole circuit in power-down, clock running, seq as kit cells behind the header | 0.0157 uA |
 
-`signoff sim signoff/julvex.toml powerdown --corner tt`, 74 s of CPU. At ff_hot, the corner that the specification holds, the CI run of commit d43e5da gives 0.184 uA.
+`signoff sim signoff/julvex.toml powerdown --corner tt` with the core extracted, 124 s of CPU. At ff_hot, the corner that the specification holds, the CI run of commit @COMMIT@ gives 0.184 uA.
 
 ## Power-down and wake-up
 
@@ -255,29 +255,47 @@ The summing-node totals include about 45 fF to vss, mostly of the top-plate trac
 
 ## Performance
 
-Figures from the run of .ci/run in a fresh clone of commit f4735ea. The core (amp, cmfb and array) is simulated from its extraction (Magic, capacitance only, fingers merged), the amp bench from the extracted amp and cmfb, and the drive bench with the extracted array. bias, drive and comparator are simulated from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+Figures from the run of .ci/run in a fresh clone of commit @COMMIT@. The core (amp, cmfb and array) is simulated from its extraction (Magic, capacitance only, fingers merged), the amp and model benches from the extracted amp and cmfb, and the drive bench with the extracted array, each written alone by the same script and merged the same way. bias, drive and comparator are simulated from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). The last column says where each figure comes from.
 
-| parameter | condition | tt | ss_cold | ff_hot | limit |
-|---|---|---|---|---|---|
-| Sobel output error, core alone | core bench, 400 mV step edges of both signs | 3.16 mV | 3.02 mV | 3.92 mV | 40 mV |
-| Sobel output error | 400 mV step edges of both signs | 3.16 mV | 3.27 mV | 3.66 mV | 40 mV |
-| output error, kernel set | six kernels | 6.59 mV | | | 40 mV |
-| output error at full scale | +-400 mV | 6.55 mV | 6.73 mV | 7.87 mV | 40 mV (design target 10 mV) |
-| output offset | nine equal inputs, Sobel weights, 30 mismatch samples | mean -0.21 mV, sigma 0.24 mV | | | abs(mean) + 3 sigma 15 mV |
-| wake-up time | en to output common mode within 10 mV | 1.04 us | 1.09 us | 1.04 us | 2 us |
-| active current | mean over a Sobel kernel | 37.3 uA | | | 60 uA |
-| power-down current | clock running | | | 0.184 uA | 1 uA |
-| amplifier gain | lowest over +-200 mV of swing | 346 | 368 | 298 | 40 min |
-| differential phase margin | transfer configuration | 87.2 deg | 84.5 deg | 87.0 deg | 60 deg min |
-| common-mode phase margin | transfer configuration | 93.3 deg | 88.6 deg | 94.5 deg | 45 deg min |
-| summing-node ratio | transfer configuration, over the swing | -0.0042 | -0.0037 | -0.0052 | +-0.009 (own row) |
-| bias start-up | from en and from a supply ramp, to 5 %, schematic | 0.33 us | 0.33 us | 0.32 us | 1 us |
-| vocm settling | to 10 mV with 2 pF, schematic | 0.41 us | 0.48 us | 0.35 us | 1 us (own row) |
-| test-mode errors | six cases | 0 | 0 | 0 | 0 |
+| parameter | condition | tt | ss_cold | ff_hot | limit | from |
+|---|---|---|---|---|---|---|
+| Sobel output error, core alone | core bench, 400 mV step edges of both signs | 3.16 mV | 3.02 mV | 3.92 mV | 40 mV | extracted core |
+| Sobel output error | 400 mV step edges of both signs | 3.16 mV | 3.27 mV | 3.66 mV | 40 mV | whole circuit, core extracted |
+| output error, kernel set | six kernels | 6.59 mV | | | 40 mV | whole circuit, core extracted |
+| output error at full scale | +-400 mV | 6.55 mV | 6.73 mV | 7.87 mV | 40 mV (design target 10 mV) | whole circuit, core extracted |
+| output offset | nine equal inputs, Sobel weights, 30 mismatch samples | mean -0.21 mV, sigma 0.24 mV | | | abs(mean) + 3 sigma 15 mV | whole circuit, core extracted |
+| wake-up time | en to output common mode within 10 mV | 1.04 us | 1.09 us | 1.04 us | 2 us | whole circuit, core extracted |
+| active current | mean over a Sobel kernel | 37.3 uA | | | 60 uA | whole circuit, core extracted, and seq's cells |
+| power-down current | clock running | | | 0.184 uA | 1 uA | whole circuit, core extracted |
+| test-mode errors | six cases | 0 | 0 | 0 | 0 | whole circuit, core extracted |
+| amplifier gain | lowest over +-200 mV of swing | 387 | 427 | 319 | 40 min | amp and cmfb extracted |
+| differential phase margin | transfer configuration | 87.1 deg | 84.4 deg | 86.8 deg | 60 deg min | amp and cmfb extracted |
+| common-mode phase margin | transfer configuration | 90.8 deg | 86.2 deg | 91.6 deg | 45 deg min | amp and cmfb extracted |
+| summing-node ratio | transfer configuration, over the swing | -0.0032 | -0.0028 | -0.0043 | +-0.009 (own row) | amp and cmfb extracted |
+| bias start-up | from en and from a supply ramp, to 5 % | 0.33 us | 0.33 us | 0.32 us | 1 us | schematic |
+| vocm settling | to 10 mV with 2 pF | 0.41 us | 0.48 us | 0.35 us | 1 us (own row) | schematic |
+| phase dead time | any phase-1 switch against any phase-2 switch | 3.35 ns | 3.97 ns | 3.13 ns | 3 ns (own row) | drive schematic, array extracted |
+| phase window | either phase | 45.71 ns | 45.02 ns | 45.88 ns | 45 ns (own row) | drive schematic, array extracted |
+| switch gates on a moving rail | seq's rail cut or rising, and after en falls | 2.0 mV | | | 50 mV (own row) | drive schematic, seq as kit cells |
+| model against transistors | Sobel output | 1.38 mV | 1.33 mV | 1.76 mV | 8 mV | model, against the extracted core |
+| model's largest error | weight codes, input range, Sobel and full scale | 4.24 mV | 4.00 mV | 5.12 mV | 40 mV (own row) | model |
+| output noise | estimate from .noise and kT/C, Sobel kernel | 0.391 mV | 0.379 mV | 0.442 mV | 0.5 mV (stretch) | model |
 
 The Sobel outputs at tt are +174.62 and -175.69 mV and the full-scale outputs +393.45 and -394.61 mV, so the extracted whole circuit reads 1.2 to 1.8 % low against the ideal ratio, most of it due to the capacitance at the summing nodes (design notes, layout). The active current is 31.0 uA for the analog blocks and drive, with seq co-simulated, plus 6.3 uA for seq's kit cells run alone from the same pins, because seq's cells behind the header stop the whole-circuit transient while their rail rises (design notes, sequencer).
 
 The block benches at the crossings of supply, temperature and process are given in the crossings results, on the schematic. The phase window of drive falls to 44.28 ns at ff with wcs passives (with the extracted array, CI), and the amplifier's loop gain in the half at the low output stays below 100 at 85 C on the schematic (90 at ff, 1.08 V and 93 at ff_hot).
+
+## Sequencer
+
+seq is synthesised and routed alone by the kit's stock OpenROAD flow (`make flow`, flow/run.sh, platform ihp-sg13g2) on Metal1 to Metal5, with the slow and fast cell libraries as its repair corners. The routed block is then timed in one OpenROAD session for each corner, with that corner's Liberty alone and the parasitics extracted from the routed layout, under a 10 MHz clock, a derate of 0.95 early and 1.05 late, inputs 20 ns after the clock edge and outputs due 20 ns before it. en is asynchronous and has no timed path.
+
+| figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | limit |
+|---|---|---|---|
+| setup slack | 27.43 ns | 28.82 ns | 0 ns |
+| hold slack | 0.391 ns | 0.131 ns | 0 ns |
+| slew, capacitance and fanout violations | 0 | 0 | 0 |
+
+The router and the antenna check find no violation. The block measures 132.8 x 132.8 um (17,641 um2) with a core of 97.4 x 94.5 um, and holds 388 cells (311 from synthesis, the rest port, clock-tree, hold and repair buffers) and 1,491 fillers. These figures come from the flow bench in the same CI run. The worst setup path runs from an input into a flip-flop on the falling edge, and the worst hold path is at the fast corner.
 
 ## Error and noise model
 
@@ -299,14 +317,17 @@ The parameters come from the same command at each corner (`model` bench). The bl
 |---|---|---|---|
 | Cin, Cout (fF) | 100.93, 910.93 | 110.92, 1000.89 | 90.93, 820.96 |
 | Cpl, Cp, Cx (fF) | 13.12, 67.76, 1.16 | 13.12, 67.76, 1.16 | 13.12, 67.76, 1.16 |
-| PMOS gate Cc, Cgd, Cn (fF) | 652.0, 13.03, 12.98 | 717.0, 12.83, 12.80 | 587.0, 13.28, 13.16 |
-| NMOS gate Cc, Cgd, Cn (fF) | 432.1, 24.63, 25.73 | 475.1, 24.76, 25.87 | 389.1, 24.43, 25.53 |
-| Cmid and m, PMOS and NMOS gate | 148.8 fF, 0.0020; 62.7 fF, 0.0270 | 142.5 fF, 0.0022; 61.7 fF, 0.0259 | 156.4 fF, 0.0018; 68.5 fF, 0.0284 |
-| gate gain A over the swing, PMOS / NMOS | 373 to 419 / 534 to 605 | 416 to 472 / 522 to 597 | 310 to 338 / 556 to 623 |
-| k, model at 0 and 400 mV of swing | 0.00405, 0.00424 | 0.00369, 0.00376 | 0.00501, 0.00524 |
-| k, block bench over the swing | 0.00373 to 0.00416 | 0.00314 to 0.00371 | 0.00495 to 0.00525 |
-| u, unsettled share at the end of phase 2 | 0.0255 | 0.0310 | 0.0204 |
-| offset left by autozero | -0.178 mV | -0.119 mV | -0.264 mV |
+| PMOS gate Cc, Cgd, Cn (fF) | 652.0, 10.22, 10.57 | 717.0, 10.02, 10.39 | 587.0, 10.47, 10.76 |
+| NMOS gate Cc, Cgd, Cn (fF) | 432.1, 15.85, 17.12 | 475.1, 15.98, 17.25 | 389.1, 15.66, 16.91 |
+| Cmid and m, PMOS gate | 145.6 fF, 0.0020 | 139.3 fF, 0.0022 | 153.2 fF, 0.0018 |
+| Cmid and m, NMOS gate | 54.0 fF, 0.0272 | 52.9 fF, 0.0258 | 59.8 fF, 0.0287 |
+| gate gain A over the swing, PMOS / NMOS | 397 to 443 / 509 to 566 | 449 to 507 / 502 to 565 | 322 to 352 / 527 to 579 |
+| k, model at 0 and 400 mV of swing | 0.00303, 0.00334 | 0.00272, 0.00293 | 0.00396, 0.00428 |
+| k, block bench over the swing | 0.00303 to 0.00323 | 0.00250 to 0.00279 | 0.00413 to 0.00427 |
+| u, unsettled share at the end of phase 2 | 0.0178 | 0.0232 | 0.0138 |
+| offset left by autozero | -0.163 mV | -0.119 mV | -0.229 mV |
+
+The table comes from the model bench in the CI run of commit @COMMIT@ (command log of each corner). Cmid is mostly the intrinsic gate-source capacitance of the top devices.
 
 ### Agreement with the transistors
 
@@ -314,13 +335,13 @@ The core bench on the extracted core gives two Sobel kernels for 400 mV step edg
 
 | Sobel output | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| rising edge, model | 175.41 mV | 175.55 mV | 175.01 mV |
-| rising edge, transistors | 174.62 mV | 174.77 mV | 173.86 mV |
-| falling edge, model | -175.77 mV | -175.79 mV | -175.54 mV |
-| falling edge, transistors | -175.79 mV | -175.78 mV | -175.29 mV |
-| largest difference (model_agreement, at most 8 mV) | 0.79 mV | 0.78 mV | 1.15 mV |
+| rising edge, model | 176.00 mV | 176.09 mV | 175.62 mV |
+| rising edge, transistors | 174.62 mV | 174.76 mV | 173.86 mV |
+| falling edge, model | -176.32 mV | -176.33 mV | -176.08 mV |
+| falling edge, transistors | -175.77 mV | -175.77 mV | -175.27 mV |
+| largest difference (model_agreement, at most 8 mV) | 1.38 mV | 1.33 mV | 1.76 mV |
 
-The ideal output is +-177.78 mV. What the model leaves out is mostly the charge injection of the array's switches, which shows as an offset of about -0.5 mV between the two edges on the transistors. With the overlap dummies wired to their own outputs (the planted fault of the model, run once by hand on commit 89db7cd with the patch applied), k rises to 0.056 to 0.068, the transistors' Sobel edge falls to 150.3 to 155.7 mV, and the model follows it within 1.6 mV, while its largest error over the input range, 54 to 64 mV, fails the row model_transfer_error.
+The ideal output is +-177.78 mV. The model reads 1.3 to 1.8 mV more than the transistors on the rising edge and 0.5 to 0.8 mV more in magnitude on the falling one. The part that shifts both edges the same way, about 0.4 mV of offset, is charge that the model does not carry, such as the injection of the array's switches. The rest, about 0.5 % of gain, is not seen by the block bench, whose input plates are driven from sources through 2 kOhm and which has none of the array's switches. With the overlap dummies wired to their own outputs (the planted fault of the model, run once by hand on commit 89db7cd with the patch applied), k rises to 0.056 to 0.068, the transistors' Sobel edge falls to 150.3 to 155.7 mV, and the model follows it within 1.6 mV, while its largest error over the input range, 54 to 64 mV, fails the row model_transfer_error.
 
 ![Transfer error of the model against the transistors](transfer.png)
 
@@ -335,11 +356,11 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 | term (rms at the output) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | input capacitors, 8 packets | 0.095 mV | 0.083 mV | 0.111 mV |
-| gates at autozero | 0.254 mV | 0.217 mV | 0.301 mV |
+| gates at autozero | 0.250 mV | 0.214 mV | 0.296 mV |
 | summing node at autozero | 0.144 mV | 0.126 mV | 0.165 mV |
 | output plate of Cout at autozero | 0.095 mV | 0.084 mV | 0.110 mV |
-| amplifier, .noise | 0.217 mV | 0.244 mV | 0.229 mV |
-| total (output_noise, stretch, at most 0.5 mV) | 0.388 mV | 0.370 mV | 0.441 mV |
+| amplifier, .noise | 0.228 mV | 0.261 mV | 0.237 mV |
+| total (output_noise, stretch, at most 0.5 mV) | 0.391 mV | 0.379 mV | 0.442 mV |
 
 ## Limits of use
 

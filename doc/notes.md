@@ -74,6 +74,14 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **The same stop in the active bench.** The active bench ran seq as kit cells behind the header in the whole circuit, and stopped with 'timestep too small' on node vref: at 53 ns with en raised from the start, and at 128 ns with en at 100 ns, with trapezoidal or Gear integration, with maxord = 1, with a maximum step of 2, 1 or 0.5 ns (the last got to 1.42 us), and at reltol = 1e-4 (2.32 us). A 1 pF capacitor on vref left the time of the stop unchanged to six digits, so vref is only the first node that failed its test, not the cause. Running the cells beside the co-simulated macro on vdd worked but took over 15 minutes of CPU, because every timepoint of the analog blocks then evaluated 1,786 more MOS. The active bench now simulates the macro with seq co-simulated and then seq's cells alone on an ideal supply from the same pins (benches/seq_current.py), at the same corner, and adds the two currents (30.3 and 6.3 uA at tt). The header's own drop does not change the mean current.
 
+**The flow looked for its tools in its own tree.** Outside its own shell set-up, OpenROAD-flow-scripts takes openroad, sta and yosys from $FLOW_HOME/../tools/install, which is empty on these machines. flow/run.sh passes OPENROAD_EXE, OPENSTA_EXE and YOSYS_EXE from the PATH and runs the flow's Makefile from build/flow, so nothing is written into the flow's tree.
+
+**ABC was given a clock period of 0.** The platform reads the period from the SDC with a pattern that matches only `set clk_period N` or a literal `-period N`, and the first constraint wrote `-period $period`. The SDC now sets clk_period. With ABC's area script the netlist came out the same either way.
+
+**Pin access took most of the flow.** With the platform's own tracks, which miss the cells' grid, pin access took 158 s and the whole flow 609 s of CPU. flow/tracks.tcl puts Metal1 to Metal5 on the cells' pitches of 0.48 um and 0.42 um, and the flow takes about 230 s.
+
+**check_setup passed with an unconstrained input.** It returns without an error when it only warns, and it passed while en had no input delay. The bench writes `check_setup -verbose` to a file at each corner and fails when the file is not empty. en has an input delay of 0 beside its false path, which only keeps every input constrained.
+
 ## Layout
 
 The core is drawn by layout/core.tcl in Magic with the kit's device generators. The script sources one file a block (amp.tcl, cmfb.tcl, array.tcl, with the shared drawing procedures in common.tcl), places the array on the left and the CMFB and amplifier on the right, and routes every net that two blocks share through one channel between them, a Metal3 track a net with Metal2 stubs to the block pins. `make layout` writes build/layout/core.gds and, from separate runs of the same script, amp.gds, cmfb.gds and array.gds for the block benches of the macro.
@@ -144,6 +152,8 @@ CPU time of each bench at tt (user and sys of `signoff sim signoff/julvex.toml B
 `make run`, one Sobel kernel with wake-up, takes about a minute.
 
 With the extracted core (fingers merged), on a later machine and six benches at a time, the CPU at tt was: active 523 s, testmode 386 s, kernels 393 s, fullscale 158 s, one offset sample 86.5 s, railup 429 s. The railup bench holds no part of the core and took 429 s against the 261 s above, so that machine ran about 1.6 times slower, and the core's extraction itself adds little. One Sobel kernel with wake-up (`make run`) took 85 s there, run alone, against 104 s with every finger an instance and 83 s with the core's schematic. The offset row runs 30 samples and is the largest part of CI.
+
+**CI over its CPU budget.** With the model bench, its planted fault and the flow of seq, the run of .ci/run in a fresh clone of commit 8e2ad7b took 125.7 CPU-minutes (7459 s user and 83 s sys) against the 120 allowed, although the offset run already ended 30 ns after its sample and the block benches ran on merged fingers. Two runs of the rail-up bench on this machine took 384 and 398 s, against 331 and 390 s in the run before, so the machine itself varies by about 10 %. The whole-circuit benches now run at reltol = 1e-2. The Sobel bench at tt then reads +174.656 and -175.654 mV against +174.620 and -175.685 mV at 5e-3 and takes 128.5 s of CPU against 157.5 s, and the nominal offset sample reads -0.192 mV against -0.216 mV in 65 s against 75 s. Mean currents need more: seq's cells alone read 6.72 uA at 1e-2 against 6.31 uA at 5e-3, so the active and powerdown decks and seq's cells keep 5e-3. Looser settings did not serve seq's cells: at 2e-2, or with a maximum step of 50 ns, their run stopped with 'timestep too small' on start. A maximum step of 20 ns (3 % faster), trtol = 14 (slower) and itl4 = 30 (no change) were tried on the offset sample and left out.
 
 **Timestep too small on vth.** The testmode bench stopped at 12.92 us of its tt run with 'timestep too small' (step 6.25e-21 s) on node vth, and the stop repeated exactly in a second run. vth is the threshold pin, fed from the bench through 1 kOhm, and carried only about 7 fF of its own: the comparator's sampling switches and 5 fF of wire. Every other node before it in the node list converged, so Newton failed on vth itself while the rest of the macro was quiet (the stop fell on the first phase tap's ramp, with ap 0.84 uV from vth). A charge error of a fraction of a femtocoulomb on a node that small is already more than the convergence tolerance, and the comparator's 41 fF sampling capacitor is switched straight onto it in every kernel. The fix is in the comparator: vth carries 200 fF of cap_cmim at its input, which also keeps the sampling kickback off the threshold line of the user. The same tt run then completed with all six pass bits right (errors = 0). Of the two trapezoidal runs of the first cut that stopped, the offset sample stopped at 4.12 us, the moment valid rises and the comparator's input capacitors move from vth to the outputs. Its node was not recorded.
 
