@@ -22,6 +22,10 @@ In cycle 20 valid rises and the comparator's input capacitors, which held vth an
 | 21 | comparator strobe |
 | 22 to 23 | pass valid |
 
+![Two Sobel kernels on the extracted core](kernel.png)
+
+The plot shows the core bench at tt in the CI run of commit aed16eb: the core alone, extracted, with its switch phases from a generator of the sequencer's schedule, two kernels of the Sobel weights for 400 mV step edges of both signs, and autozero (az1) between them. The grey lines are the ideal outputs of +-177.78 mV.
+
 ## Amplifier and common-mode feedback
 
 The amplifier is a fully differential pair of autozeroed CMOS inverters, current-starved through a shared foot. In each half the PMOS and the NMOS have separate gates (pgate_x, ngate_x), and each gate has its own offset capacitor to the summing node (CCPx 650 fF, CCNx 430 fF). Both devices are self-cascodes of L = 1 um: a wide top device in saturation over a narrow bottom device in triode. The two PMOS pairs sit on vdd through the power-down switch MS and the rppd head RH (1.1 kOhm), and the two NMOS pairs on the foot MF. The shared nodes ptail and ntail are virtual grounds for differential signals, so each half works with gm_p + gm_n.
@@ -30,9 +34,27 @@ During autozero (az1 and az2 high) each PMOS gate is shorted to its own output, 
 
 In transfer both gates of a half follow the summing node through their offset capacitors. The common mode of the outputs is held by the charge on Cout through the offset capacitors and both gates of each half, a loop with a low-frequency gain of 6 to 8. The switched-capacitor CMFB couples the output common mode onto the foot gate through the sense capacitors Cs and trims it, but the foot runs in deep triode and that path alone has a loop gain of only 0.11 to 0.15. The output common mode therefore starts a kernel at vocm + (V_az - vocm) / (1 + T), which is 30 mV above vocm at ff_hot, 16 mV at ff_hot_lv, 13 mV at tt and within 2 mV at ss_cold, and a common-mode charge delivered by the array stays on the outputs for the rest of the kernel.
 
-The gate-drain overlap of each top device would couple its output onto its own gate past the offset capacitor. A dummy of the same type with source and drain on the opposite output (MDPx, MDNx) cancels it. Because the dummy is the same device as the top transistor, its overlap shrinks with extraction by the same amount. The summing node then carries only the finite-gain residual, -(vsump - vsumn) / vod of 0.0023 to 0.0046 on the schematic over the corners and crossings and 0.0037 to 0.0052 on the extracted amp over the corners, where a stub of the opposite output beside each gate strap also matches the wiring coupling (layout).
+The gate-drain overlap of each top device would couple its output onto its own gate past the offset capacitor. A dummy of the same type with source and drain on the opposite output (MDPx, MDNx) cancels it. Because the dummy is the same device as the top transistor, its overlap shrinks with extraction by the same amount. The summing node then carries only the finite-gain residual, -(vsump - vsumn) / vod of 0.0023 to 0.0046 on the schematic over the corners and crossings and 0.0028 to 0.0043 on the extracted amp over the corners (fingers merged), where a stub of the opposite output beside each gate strap also matches the wiring coupling (layout).
 
 The foot current is set by a replica. MBP and MBD derive vbf from vbp. The replica chain (MRP, MRS, MRT, MRB, MRF) copies the follower, the NMOS self-cascode at half width and the foot at a fifth, so vgn puts the NMOS stack on the foot at the same triode depth as MRF. ntail sits 23 to 40 mV above vss, which leaves the NMOS top device its headroom at the low output. The follower MSF drives the 1.2 pF of the four NMOS gate nodes. Its drain is on the switched supply pswitch, so it draws nothing in power-down.
+
+### Operating points
+
+At the autozero operating point of the extracted amp and cmfb with the bias cell (model's block bench in the CI run of commit aed16eb), half p, the other half being equal:
+
+| node or figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| outputs and PMOS gates, V_az | 0.705 V | 0.542 V | 0.873 V |
+| NMOS gates, vgn | 0.371 V | 0.418 V | 0.330 V |
+| ptail | 1.179 V | 1.062 V | 1.293 V |
+| PMOS middle node | 1.095 V | 0.991 V | 1.193 V |
+| NMOS middle node | 0.163 V | 0.131 V | 0.205 V |
+| ntail | 31 mV | 23 mV | 42 mV |
+| gm of the top PMOS of a half | 103 uS | 98 uS | 111 uS |
+| gm of the top NMOS of a half | 139 uS | 130 uS | 152 uS |
+| amplifier and CMFB current over the swing (amp bench) | 14.4 uA | 11.6 uA | 19.0 uA |
+
+The outputs sit at V_az during autozero and settle near vocm when az2 opens.
 
 ### Power-down and wake-up of the amplifier
 
@@ -106,6 +128,10 @@ Amp bench on the schematic, with the bias cell as reference, Cout behind the arr
 | ss_bcs | ss, 1.08 V, -20 C, bcs | 414 | -0.0034 | 82.9 | 88.6 | 120 / 196 / 216 | 14.9 |
 | ff_wcs | ff, 1.32 V, 85 C, wcs | 386 | -0.0030 | 86.5 | 90.8 | 126 / 222 / 225 | 14.8 |
 
+![Gate gains over the swing](gain.png)
+
+The table above is the amp bench on the schematic (`make crossings`). On the extracted amp and cmfb the lowest gains are 387, 427 and 319 at tt, ss_cold and ff_hot (Performance), and the plot gives the gain from each gate to the output over the swing at those corners, from the model's block bench in the CI run of commit aed16eb.
+
 The current is that of the amplifier and CMFB over the swing, including the references. With a common-mode step of 70 mV on both input plates for every 450 mV plate step, which stands for the common-mode charge of the array, the output common mode ends 24 mV higher at ff_hot_lv and the lowest gain falls from 282 to 260. The margins at that operating point are 86.7 deg (dm) and 91.8 deg (cm).
 
 With device mismatch (the kit's mismatch models, ten fixed seeds of the amp bench) the lowest gain is 261 at ff_hot_lv and 376 at tt, sum_ratio stays between -0.0027 and -0.0052, and both margins move by less than 1 deg. ntail has a sigma of 2.1 mV at ff_hot_lv over 60 samples of the autozero operating point.
@@ -175,7 +201,7 @@ The drive bench (benches/drive.sp) runs drive on the array with the gate loads o
 | bottom-plate lag | | 0.020 ns | 0.041 ns | 0.002 ns |
 | supply current, a packet every cycle | | 10.7 uA | 8.8 uA | 14.8 uA |
 
-The figures come from the drive bench in the CI run of commit @COMMIT@, drive on the schematic with the extracted array (fingers merged). The drive bench at the crossings is given in the crossings results, where the window falls to 44.28 ns at ff with wcs passives.
+The figures come from the drive bench in the CI run of commit aed16eb, drive on the schematic with the extracted array (fingers merged). The drive bench at the crossings is given in the crossings results, where the window falls to 44.28 ns at ff with wcs passives.
 
 ### Rail-up
 
@@ -188,7 +214,7 @@ The rail-up bench (benches/railup.sp) runs drive with seq as kit cells from the 
 | arm after en | 40.6 ns |
 | vdds when arm rises | 0.774 V |
 
-From the rail-up bench in the CI run of commit @COMMIT@, on the schematic, about 400 s of CPU. The row is held at tt only, because seq's cells on a moving rail need reltol = 1e-4.
+From the rail-up bench in the CI run of commit aed16eb, on the schematic, about 400 s of CPU. The row is held at tt only, because seq's cells on a moving rail need reltol = 1e-4.
 
 ### Power-down of drive
 
@@ -196,7 +222,7 @@ From the rail-up bench in the CI run of commit @COMMIT@, on the schematic, about
 |---|---|
 | whole circuit in power-down, clock running, seq as kit cells behind the header | 0.0157 uA |
 
-`signoff sim signoff/julvex.toml powerdown --corner tt` with the core extracted, 124 s of CPU. At ff_hot, the corner that the specification holds, the CI run of commit @COMMIT@ gives 0.184 uA.
+`signoff sim signoff/julvex.toml powerdown --corner tt` with the core extracted, 124 s of CPU. At ff_hot, the corner that the specification holds, the CI run of commit aed16eb gives 0.184 uA.
 
 ## Power-down and wake-up
 
@@ -255,15 +281,15 @@ The summing-node totals include about 45 fF to vss, mostly of the top-plate trac
 
 ## Performance
 
-Figures from the run of .ci/run in a fresh clone of commit @COMMIT@. The core (amp, cmfb and array) is simulated from its extraction (Magic, capacitance only, fingers merged), the amp and model benches from the extracted amp and cmfb, and the drive bench with the extracted array, each written alone by the same script and merged the same way. bias, drive and comparator are simulated from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). The last column says where each figure comes from.
+Figures from the run of .ci/run in a fresh clone of commit aed16eb. The plots of this datasheet are drawn from the folders of that run by `make plots` (model/plots.py), and the layout's by `make plot`. The core (amp, cmfb and array) is simulated from its extraction (Magic, capacitance only, fingers merged), the amp and model benches from the extracted amp and cmfb, and the drive bench with the extracted array, each written alone by the same script and merged the same way. bias, drive and comparator are simulated from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). The last column says where each figure comes from.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit | from |
 |---|---|---|---|---|---|---|
 | Sobel output error, core alone | core bench, 400 mV step edges of both signs | 3.16 mV | 3.02 mV | 3.92 mV | 40 mV | extracted core |
-| Sobel output error | 400 mV step edges of both signs | 3.16 mV | 3.27 mV | 3.66 mV | 40 mV | whole circuit, core extracted |
-| output error, kernel set | six kernels | 6.59 mV | | | 40 mV | whole circuit, core extracted |
-| output error at full scale | +-400 mV | 6.55 mV | 6.73 mV | 7.87 mV | 40 mV (design target 10 mV) | whole circuit, core extracted |
-| output offset | nine equal inputs, Sobel weights, 30 mismatch samples | mean -0.21 mV, sigma 0.24 mV | | | abs(mean) + 3 sigma 15 mV | whole circuit, core extracted |
+| Sobel output error | 400 mV step edges of both signs | 3.12 mV | 3.24 mV | 3.70 mV | 40 mV | whole circuit, core extracted |
+| output error, kernel set | six kernels | 6.47 mV | | | 40 mV | whole circuit, core extracted |
+| output error at full scale | +-400 mV | 6.48 mV | 6.88 mV | 7.90 mV | 40 mV (design target 10 mV) | whole circuit, core extracted |
+| output offset | nine equal inputs, Sobel weights, 30 mismatch samples | mean -0.18 mV, sigma 0.25 mV | | | abs(mean) + 3 sigma 15 mV | whole circuit, core extracted |
 | wake-up time | en to output common mode within 10 mV | 1.04 us | 1.09 us | 1.04 us | 2 us | whole circuit, core extracted |
 | active current | mean over a Sobel kernel | 37.3 uA | | | 60 uA | whole circuit, core extracted, and seq's cells |
 | power-down current | clock running | | | 0.184 uA | 1 uA | whole circuit, core extracted |
@@ -277,11 +303,11 @@ Figures from the run of .ci/run in a fresh clone of commit @COMMIT@. The core (a
 | phase dead time | any phase-1 switch against any phase-2 switch | 3.35 ns | 3.97 ns | 3.13 ns | 3 ns (own row) | drive schematic, array extracted |
 | phase window | either phase | 45.71 ns | 45.02 ns | 45.88 ns | 45 ns (own row) | drive schematic, array extracted |
 | switch gates on a moving rail | seq's rail cut or rising, and after en falls | 2.0 mV | | | 50 mV (own row) | drive schematic, seq as kit cells |
-| model against transistors | Sobel output | 1.38 mV | 1.33 mV | 1.76 mV | 8 mV | model, against the extracted core |
+| model against transistors | Sobel output | 1.40 mV | 1.35 mV | 1.82 mV | 8 mV | model, against the extracted core |
 | model's largest error | weight codes, input range, Sobel and full scale | 4.24 mV | 4.00 mV | 5.12 mV | 40 mV (own row) | model |
 | output noise | estimate from .noise and kT/C, Sobel kernel | 0.391 mV | 0.379 mV | 0.442 mV | 0.5 mV (stretch) | model |
 
-The Sobel outputs at tt are +174.62 and -175.69 mV and the full-scale outputs +393.45 and -394.61 mV, so the extracted whole circuit reads 1.2 to 1.8 % low against the ideal ratio, most of it due to the capacitance at the summing nodes (design notes, layout). The active current is 31.0 uA for the analog blocks and drive, with seq co-simulated, plus 6.3 uA for seq's kit cells run alone from the same pins, because seq's cells behind the header stop the whole-circuit transient while their rail rises (design notes, sequencer).
+The Sobel outputs at tt are +174.66 and -175.65 mV and the full-scale outputs +393.52 and -394.45 mV, so the extracted whole circuit reads 1.2 to 1.8 % low against the ideal ratio, most of it due to the capacitance at the summing nodes (design notes, layout). The active current is 31.0 uA for the analog blocks and drive, with seq co-simulated, plus 6.3 uA for seq's kit cells run alone from the same pins, because seq's cells behind the header stop the whole-circuit transient while their rail rises (design notes, sequencer).
 
 The block benches at the crossings of supply, temperature and process are given in the crossings results, on the schematic. The phase window of drive falls to 44.28 ns at ff with wcs passives (with the extracted array, CI), and the amplifier's loop gain in the half at the low output stays below 100 at 85 C on the schematic (90 at ff, 1.08 V and 93 at ff_hot).
 
@@ -311,7 +337,7 @@ vs and the gates follow the output over the swing, vs = -integral of k dvo and v
 
 in which Cgd couples the gate to its own output (the top device's overlap and wiring), Cn to the opposite output (the overlap dummy and its stub), Cmid to the middle node of the self-cascode, which follows a share m of the output, and Cg to ac ground. A is the gain from that gate to the output over the swing. The model takes k as the mean of the two gates' readings. The output of a kernel adds the offset that autozero leaves.
 
-The parameters come from the same command at each corner (`model` bench). The block bench (benches/model_amp.sp) runs the extracted amp and cmfb with the bias cell in the transfer configuration of the amp bench. It steps the outputs over +-400 mV differential in 100 mV packets and reads the outputs, both gate pairs, the summing nodes and the middle nodes at every level, and prints the capacitances and transconductance of every device on a gate at the autozero operating point. Cin, Cout, Cc and every wiring capacitance are read from the netlist of the extracted core, cap_cmim from its area and perimeter at the corner's capacitor case. The same command runs the core bench on the extracted core for the comparison.
+The parameters come from the same command at each corner (`model` bench). The block bench (benches/model_amp.sp) runs the extracted amp and cmfb with the bias cell in the transfer configuration of the amp bench. It steps the outputs from 0 to 400 mV differential and back in 100 mV packets, which covers +-400 mV because the circuit is symmetric, and reads the outputs, both gate pairs, the summing nodes and the middle nodes at every level, and prints the capacitances and transconductance of every device on a gate at the autozero operating point. Cin, Cout, Cc and every wiring capacitance are read from the netlist of the extracted core, cap_cmim from its area and perimeter at the corner's capacitor case. The same command runs the core bench on the extracted core for the comparison.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -327,7 +353,7 @@ The parameters come from the same command at each corner (`model` bench). The bl
 | u, unsettled share at the end of phase 2 | 0.0178 | 0.0232 | 0.0138 |
 | offset left by autozero | -0.163 mV | -0.119 mV | -0.229 mV |
 
-The table comes from the model bench in the CI run of commit @COMMIT@ (command log of each corner). Cmid is mostly the intrinsic gate-source capacitance of the top devices.
+The table comes from the model bench in the CI run of commit aed16eb (command log of each corner). Cmid is mostly the intrinsic gate-source capacitance of the top devices.
 
 ### Agreement with the transistors
 
@@ -336,10 +362,10 @@ The core bench on the extracted core gives two Sobel kernels for 400 mV step edg
 | Sobel output | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | rising edge, model | 176.00 mV | 176.09 mV | 175.62 mV |
-| rising edge, transistors | 174.62 mV | 174.76 mV | 173.86 mV |
+| rising edge, transistors | 174.60 mV | 174.74 mV | 173.80 mV |
 | falling edge, model | -176.32 mV | -176.33 mV | -176.08 mV |
-| falling edge, transistors | -175.77 mV | -175.77 mV | -175.27 mV |
-| largest difference (model_agreement, at most 8 mV) | 1.38 mV | 1.33 mV | 1.76 mV |
+| falling edge, transistors | -175.78 mV | -175.78 mV | -175.29 mV |
+| largest difference (model_agreement, at most 8 mV) | 1.40 mV | 1.35 mV | 1.82 mV |
 
 The ideal output is +-177.78 mV. The model reads 1.3 to 1.8 mV more than the transistors on the rising edge and 0.5 to 0.8 mV more in magnitude on the falling one. The part that shifts both edges the same way, about 0.4 mV of offset, is charge that the model does not carry, such as the injection of the array's switches. The rest, about 0.5 % of gain, is not seen by the block bench, whose input plates are driven from sources through 2 kOhm and which has none of the array's switches. With the overlap dummies wired to their own outputs (the planted fault of the model, run once by hand on commit 89db7cd with the patch applied), k rises to 0.056 to 0.068, the transistors' Sobel edge falls to 150.3 to 155.7 mV, and the model follows it within 1.6 mV, while its largest error over the input range, 54 to 64 mV, fails the row model_transfer_error.
 
@@ -347,7 +373,7 @@ The ideal output is +-177.78 mV. The model reads 1.3 to 1.8 mV more than the tra
 
 ### Records
 
-`make records` writes the model's transfer over the input range at each corner into the model records: full scale from all nine pixels at weight +1, and each weight code alone on each pixel, both over vref +- 0.4 V in 33 steps. The gain at full scale is 0.986 at tt, 0.987 at ss_cold and 0.984 at ff_hot, the nonlinearity about the best straight line stays within 0.024 mV, and the largest error is 6.55 mV, at full scale at ff_hot. A shorter set (each code alone on each pixel at four input levels, the Sobel kernel and full scale, of both signs) gives the own row model_transfer_error in CI, at most 40 mV, the error limit of the Sobel and full-scale outputs: 5.62, 5.30 and 6.55 mV at tt, ss_cold and ff_hot.
+`make records` writes the model's transfer over the input range at each corner into the model records: full scale from all nine pixels at weight +1, and each weight code alone on each pixel, both over vref +- 0.4 V in 33 steps. In the records of commit aed16eb the gain at full scale is 0.990 at tt, 0.990 at ss_cold and 0.988 at ff_hot, the nonlinearity about the best straight line stays within 0.032 mV, the largest error of a single code (+-2) is 1.15 mV, and the largest error of all is 5.12 mV, at full scale at ff_hot. No case fails. A shorter set (each code alone on each pixel at four input levels, the Sobel kernel and full scale, of both signs) gives the own row model_transfer_error in CI, at most 40 mV, the error limit of the Sobel and full-scale outputs: 4.24, 4.00 and 5.12 mV at tt, ss_cold and ff_hot.
 
 ### Noise
 
@@ -366,6 +392,10 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 
 - The phase windows are 45 ns at a 10 MHz clock. A slower clock lengthens them, and a faster one is not characterised.
 - w0 to w8 and test must stay steady from start until valid rises.
+- At ff, 85 C, 1.32 V with wcs passives the phase window is 44.28 ns, below the 45 ns of its own row; that crossing is the one where a row is missed (Performance).
+- The output noise is an estimate from .noise densities and kT/C terms, not a measured figure and not a transient noise run.
+- The model's records cover the input range and every weight code at the three corners of the specification, where the model agrees with the extracted core within 1.9 mV on the Sobel output. They are not a substitute for a transistor run at other conditions.
+- Only the core is drawn. seq is routed as a block of its own, and the macro's top level, with seq, drive, bias, comparator and the decoupling of seq's rail, is not drawn.
 
 ## Blocks
 

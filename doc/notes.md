@@ -153,7 +153,7 @@ CPU time of each bench at tt (user and sys of `signoff sim signoff/julvex.toml B
 
 With the extracted core (fingers merged), on a later machine and six benches at a time, the CPU at tt was: active 523 s, testmode 386 s, kernels 393 s, fullscale 158 s, one offset sample 86.5 s, railup 429 s. The railup bench holds no part of the core and took 429 s against the 261 s above, so that machine ran about 1.6 times slower, and the core's extraction itself adds little. One Sobel kernel with wake-up (`make run`) took 85 s there, run alone, against 104 s with every finger an instance and 83 s with the core's schematic. The offset row runs 30 samples and is the largest part of CI.
 
-**CI over its CPU budget.** With the model bench, its planted fault and the flow of seq, the run of .ci/run in a fresh clone of commit 8e2ad7b took 125.7 CPU-minutes (7459 s user and 83 s sys) against the 120 allowed, although the offset run already ended 30 ns after its sample and the block benches ran on merged fingers. Two runs of the rail-up bench on this machine took 384 and 398 s, against 331 and 390 s in the run before, so the machine itself varies by about 10 %. The whole-circuit benches now run at reltol = 1e-2. The Sobel bench at tt then reads +174.656 and -175.654 mV against +174.620 and -175.685 mV at 5e-3 and takes 128.5 s of CPU against 157.5 s, and the nominal offset sample reads -0.192 mV against -0.216 mV in 65 s against 75 s. Mean currents need more: seq's cells alone read 6.72 uA at 1e-2 against 6.31 uA at 5e-3, so the active and powerdown decks and seq's cells keep 5e-3. Looser settings did not serve seq's cells: at 2e-2, or with a maximum step of 50 ns, their run stopped with 'timestep too small' on start. A maximum step of 20 ns (3 % faster), trtol = 14 (slower) and itl4 = 30 (no change) were tried on the offset sample and left out.
+**CI over its CPU budget.** With the model bench, its planted fault and the flow of seq, the run of .ci/run in a fresh clone of commit 8e2ad7b took 125.7 CPU-minutes (7459 s user and 83 s sys) against the 120 allowed, although the offset run already ended 30 ns after its sample and the block benches ran on merged fingers. Two runs of the rail-up bench on this machine took 384 and 398 s, against 331 and 390 s in the run before, so the machine itself varies by about 10 %. The whole-circuit benches now run at reltol = 1e-2. The Sobel bench at tt then reads +174.656 and -175.654 mV against +174.620 and -175.685 mV at 5e-3 and takes 128.5 s of CPU against 157.5 s, and the nominal offset sample reads -0.192 mV against -0.216 mV in 65 s against 75 s. Mean currents need more: seq's cells alone read 6.72 uA at 1e-2 against 6.31 uA at 5e-3, so the active and powerdown decks and seq's cells keep 5e-3. Looser settings did not serve seq's cells: at 2e-2, or with a maximum step of 50 ns, their run stopped with 'timestep too small' on start. A maximum step of 20 ns (3 % faster), trtol = 14 (slower) and itl4 = 30 (no change) were tried on the offset sample and left out. The next run of .ci/run in a fresh clone (commit aed16eb) took 100.1 CPU-minutes (5928 s user and 79 s sys) and 23.7 minutes of wall time. Measured alone on this machine: the amp bench 61 s for its three corners, the model bench 106 s, the flow of seq about 260 s (user and sys), one offset sample 65 s, the Sobel bench at tt 129 s, the active bench 496 s (most of it seq's cells alone), the powerdown bench at tt 124 s, and one Sobel kernel with wake-up (`make run`) 47 s.
 
 **Timestep too small on vth.** The testmode bench stopped at 12.92 us of its tt run with 'timestep too small' (step 6.25e-21 s) on node vth, and the stop repeated exactly in a second run. vth is the threshold pin, fed from the bench through 1 kOhm, and carried only about 7 fF of its own: the comparator's sampling switches and 5 fF of wire. Every other node before it in the node list converged, so Newton failed on vth itself while the rest of the macro was quiet (the stop fell on the first phase tap's ramp, with ap 0.84 uV from vth). A charge error of a fraction of a femtocoulomb on a node that small is already more than the convergence tolerance, and the comparator's 41 fF sampling capacitor is switched straight onto it in every kernel. The fix is in the comparator: vth carries 200 fF of cap_cmim at its input, which also keeps the sampling kickback off the threshold line of the user. The same tt run then completed with all six pass bits right (errors = 0). Of the two trapezoidal runs of the first cut that stopped, the offset sample stopped at 4.12 us, the moment valid rises and the comparator's input capacitors move from vth to the outputs. Its node was not recorded.
 

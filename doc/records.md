@@ -1,6 +1,6 @@
 # Model records
 
-Written by `make records` (model/records.py) from the model bench of signoff/julvex.toml at each corner, run on commit be61e08 with local changes. Every figure here comes from the model, with the parameters that its block bench measured on the extracted amp and cmfb and read from the extracted core at that corner. None comes from a transistor run.
+Written by `make records` (model/records.py) from the model bench of signoff/julvex.toml at each corner, run on commit aed16eb. Every figure here comes from the model, with the parameters that its block bench measured on the extracted amp and cmfb and read from the extracted core at that corner. None comes from a transistor run.
 
 ## Full scale
 
@@ -8,9 +8,9 @@ All nine pixels at weight +1 and one common input from vref - 0.4 V to vref + 0.
 
 | corner | gain | offset (mV) | nonlinearity (mV) | largest error (mV) |
 |---|---|---|---|---|
-| tt | 0.98645 | -0.178 | 0.020 | 5.62 |
-| ss_cold | 0.98708 | -0.119 | 0.021 | 5.30 |
-| ff_hot | 0.98434 | -0.264 | 0.024 | 6.55 |
+| tt | 0.98989 | -0.163 | 0.031 | 4.24 |
+| ss_cold | 0.99035 | -0.119 | 0.020 | 4.00 |
+| ff_hot | 0.98785 | -0.229 | 0.032 | 5.12 |
 
 ## Weight codes
 
@@ -18,9 +18,9 @@ Each code alone on each of the nine pixels, that pixel swept over the input rang
 
 | corner | -2 | -1 | 0 | +1 | +2 |
 |---|---|---|---|---|---|
-| tt | 1.238 | 0.698 | 0.178 | 0.698 | 1.238 |
-| ss_cold | 1.149 | 0.626 | 0.119 | 0.626 | 1.149 |
-| ff_hot | 1.467 | 0.853 | 0.264 | 0.853 | 1.467 |
+| tt | 0.939 | 0.542 | 0.163 | 0.542 | 0.939 |
+| ss_cold | 0.879 | 0.492 | 0.119 | 0.492 | 0.879 |
+| ff_hot | 1.148 | 0.677 | 0.229 | 0.677 | 1.148 |
 
 ## Failures
 
