@@ -9,7 +9,7 @@ import numpy as np
 
 from model import julvex, netlist, parameters, simulate
 
-GATES = ("pgate_p", "ngate_p", "pgate_n", "ngate_n")
+GATES = parameters.GATES
 STEP = 0.4  # Sobel step edge of the core bench (V)
 LEVEL = re.compile(r"^level (\d+) od = (\S+) sd = (\S+) gp = (\S+) gn = (\S+) oc = (\S+) "
                    r"sd_open = (\S+) mp = (\S+) mn = (\S+)$",

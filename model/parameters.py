@@ -11,6 +11,7 @@ MIM_AREA = 1.5e-3  # F/m2
 MIM_PERIMETER = 40e-12  # F/m
 MIM_CORNER = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 OPERATING_POINT = ("cgd", "cgs", "cgb", "cgdol", "cgsol", "cjd", "cjs", "gm")
+GATES = ("pgate_p", "ngate_p", "pgate_n", "ngate_n")
 
 
 def mim(element, corner):
@@ -59,23 +60,23 @@ def device_gates(amp, values):
     """
     found = defaultdict(lambda: defaultdict(float))
     for device in amp.mos():
+        if not set(device.nodes) & set(GATES):
+            continue
         drain, gate, source, bulk = device.nodes
         value = lambda name: values[device.name, name]
 
         # the model reports drain and source by the current, not by the pin order
-        vd, vs = values.get((drain, "voltage")), values.get((source, "voltage"))
-        if vd is not None and vs is not None:
-            reversed_pins = vd > vs if device.model == "sg13_lv_pmos" else vd < vs
-            if reversed_pins:
-                drain, source = source, drain
-        if gate in ("pgate_p", "ngate_p", "pgate_n", "ngate_n"):
+        vd, vs = values[drain, "voltage"], values[source, "voltage"]
+        if (vd > vs) if device.model == "sg13_lv_pmos" else (vd < vs):
+            drain, source = source, drain
+        if gate in GATES:
             found[gate][drain] += value("cgd") + value("cgdol")
             found[gate][source] += value("cgs") + value("cgsol")
             found[gate][bulk] += value("cgb")
             if "out" in (drain[:3], source[:3]):
                 found[gate]["gm"] += value("gm")
         for terminal, junction, overlap in ((drain, "cjd", "cgdol"), (source, "cjs", "cgsol")):
-            if terminal in ("pgate_p", "ngate_p", "pgate_n", "ngate_n") and terminal != gate:
+            if terminal in GATES and terminal != gate:
                 found[terminal]["ground"] += value(junction) + value(overlap)
     return found
 
