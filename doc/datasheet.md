@@ -112,7 +112,7 @@ Half p is listed. Half n is its mirror, with its dummies on outp.
 
 ### Amplifier bench
 
-Amp bench on the schematic, with the bias cell as reference, Cout behind the array's output-plate gates, 110 fF of next-stage load on each output and 20 fF on each summing node. gain is the lowest small-signal differential gain over +-200 mV of swing on each output, read on both gate pairs, and sum_ratio is the worst (vsump - vsumn) / vod over the same points. The margins come from double injection at the transfer operating point, in antiphase at both outputs (dm) and in phase at both outputs (cm). The differential loop gain at +-200 mV is the low-frequency loop gain of each half at an operating point with the outputs at vocm +- 200 mV.
+Amp bench on the schematic, from the run of `make crossings` recorded in the crossings results, with the bias cell as reference, Cout behind the array's output-plate gates, 110 fF of next-stage load on each output and 20 fF on each summing node. gain is the lowest small-signal differential gain over +-200 mV of swing on each output, read on both gate pairs, and sum_ratio is the worst (vsump - vsumn) / vod over the same points. The margins come from double injection at the transfer operating point, in antiphase at both outputs (dm) and in phase at both outputs (cm). The differential loop gain at +-200 mV is the low-frequency loop gain of each half at an operating point with the outputs at vocm +- 200 mV.
 
 | corner | process, vdd, temp, passives | gain | sum_ratio | dm_pm_deg | cm_pm_deg | loop gain, low / mid / high output | current (uA) |
 |---|---|---|---|---|---|---|---|
@@ -269,7 +269,7 @@ The 20 unit capacitors of Cin and Cout sit in a 7 x 3 core inside a ring of 24 d
 
 The two halves of the amplifier are drawn by one procedure and mirrored about the axis of the block, with the PMOS row under the PMOS offset capacitors (top) and the NMOS row above the NMOS offset capacitors (bottom), and dummies of the same device at the row ends. Control lines and the terminals of the autozero switches stay off the gate straps. The overlap dummies cancel the model overlap of the top devices, and a Metal2 stub of the opposite output beside each gate strap matches the wiring coupling that extraction finds from each gate to its own output (4.77 um at the PMOS gates, 6.00 um at the NMOS gates). The CMFB's sense and refresh capacitor pairs and its two switch sets are mirrored about the block's axis.
 
-Capacitance extracted by Magic (capacitance only) from the core of the CI run, in fF:
+Capacitance extracted by Magic (capacitance only) from the core, printed by layout/couplings.py from the core configuration's extraction (the layout is unchanged since the CI run of f4735ea), in fF:
 
 | net | total | own output | other output | az1 | az1_b | az2 | hold |
 |---|---|---|---|---|---|---|---|
