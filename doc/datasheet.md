@@ -244,7 +244,7 @@ and pass tells whether this exceeds vth - vref. A threshold of +-200 mV is cross
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | vref | input | 0.6 V reference, the null level of the inputs |
-| vin0 to vin8 | input | pixel voltages, vref +- 0.4 V, from a source follower; pixels are numbered row by row |
+| vin0 to vin8 | input | pixel voltages, vref +- 0.4 V, from a source of at most 20 kOhm; pixels are numbered row by row |
 | vth | input | threshold; pass means outp - outn > vth - vref |
 | outp, outn | output | result, +-400 mV differential around vocm |
 | clk | input | 10 MHz, keeps running in power-down |
@@ -392,6 +392,7 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 
 - The phase windows are 45 ns at a 10 MHz clock. A slower clock lengthens them, and a faster one is not characterised.
 - w0 to w8 and test must stay steady from start until valid rises.
+- Each pixel input must be driven from a source of at most 20 kOhm, the source of every whole-circuit bench.
 - At ff, 85 C, 1.32 V with wcs passives the phase window is 44.28 ns, below the 45 ns of its own row; that crossing is the one where a row is missed (Performance).
 - The output noise is an estimate from .noise densities and kT/C terms, not a measured figure and not a transient noise run.
 - The model's records cover the input range and every weight code at the three corners of the specification, where the model agrees with the extracted core within 1.9 mV on the Sobel output. They are not a substitute for a transistor run at other conditions.
